@@ -1,0 +1,29 @@
+# Anaphix: tests, the main simulation and the sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/anaphix.toml
+
+.PHONY: all setup test main signoff frequency outputs chain clean
+
+all: test signoff
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# whole circuit at the typical corner, 350 MHz, vt 1.2 V, and a PNG of the four phases
+main:
+	signoff sim $(CONFIG) chain --corner tt --at fout=350e6,vt=1.2 --out build/main
+	$(PYTHON) -m anaphix.plot build/main build/phases.png
+
+signoff:
+	signoff run $(CONFIG)
+
+# one bench at the typical corner, while designing
+frequency outputs chain:
+	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
+
+clean:
+	rm -rf build

@@ -1,0 +1,188 @@
+"""Chain bench: the whole circuit from power-up through the park state and en to six output cycles."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import codes, frequency, ngspice, waveform
+
+VT_RISE = (0.0, 1e-9)            # vt comes up first
+VDD_RISE = (1.5e-9, 2.5e-9)      # then vdd, with en low: parked
+EN_RISE = 5e-9
+CYCLES = 6
+CHECKED = 2                      # last cycles that the error count judges
+LEVEL_ERROR = 25e-3              # V, the specification's high-level limit, used for lows too
+FREQUENCY_ERROR = 0.10           # half the specification's 20 % step
+LONG_GAP_BELOW = 100e6           # the low range uses a long gap tap
+TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
+LOADS = ("lt", "ltb", "ld", "ldb")
+SAVED = ("ring", "clk", *TAPS, *LOADS)
+
+
+def choose_ratio(fout, fastest, slowest):
+    """The largest divide ratio whose ring frequency lies in the ring's range, else the nearest end."""
+    inside = [ratio for ratio in codes.RATIOS if slowest <= fout * ratio <= fastest]
+    if inside:
+        return inside[-1]
+    return codes.RATIOS[0] if fout * codes.RATIOS[0] > fastest else codes.RATIOS[-1]
+
+
+def search(fout, ring_mhz_at):
+    """Ring code and ratio for fout, bisecting the monotonic code table. ring_mhz_at(code) simulates one code."""
+    known = {}
+
+    def at(code):
+        if code not in known:
+            known[code] = ring_mhz_at(code)
+        return known[code]
+
+    ratio = choose_ratio(fout / 1e6, at(0), at(63))
+    target = fout / 1e6 * ratio
+    low, high = 0, 63
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    code = min((low, high), key=lambda code: abs(math.log(at(code) / target)))
+    return code, ratio, at(code)
+
+
+def _ramp(start, stop, level):
+    return f"pwl(0 0 {start:.4g} 0 {stop:.4g} {level})" if start > 0 else f"pwl(0 0 {stop:.4g} {level})"
+
+
+def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
+    stop = EN_RISE + (CYCLES + 1.5) / fout + 2e-9
+    levels = codes.ring_levels(code)
+    levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
+    levels |= dict(zip(("gap2", "gap1", "gap0"), codes.gap_bits(gap_code)))
+    controls = "\n".join(f"v{node} {node}_src 0 {_ramp(*VDD_RISE, level * vdd)}\nr{node} {node}_src {node} 100"
+                         for node, level in levels.items())
+    ports = " ".join([*(f"sel{k}" for k in range(1, 16)), "trim1 trim2 trim3 div0 div1 gap0 gap1 gap2"])
+    loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l load_{name[1:]} 0.6\nc{name} load_{name[1:]} 0 1p"
+                      for name in LOADS)
+    body = f"""
+vvt vt 0 {_ramp(*VT_RISE, vt)}
+vvdd vdd 0 {_ramp(*VDD_RISE, vdd)}
+ven en_src 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 50e-12:.4g} {vdd})
+ren en_src en 100
+{controls}
+xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
+* the logic that q16 will clock
+cq16 q16 0 20f
+{loads}
+.control
+save {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
+tran 10p {stop:.4g}
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata chain.txt {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
+.endc
+"""
+    return ngspice.deck(f"whole circuit at {fout / 1e6:g} MHz, ring code {code}, /{ratio}, gap code {gap_code}", body, [top])
+
+
+def short_names(columns):
+    """Short names for the saved vectors: xdut.ring is ring, load_t is lt, i(vvdd) is ivdd."""
+    found = {}
+    for name, values in columns.items():
+        short = name.removeprefix("xdut.")
+        short = "l" + short[5:] if short.startswith("load_") else short
+        short = "i" + short[3:-1] if short.startswith("i(v") else short
+        found[short] = values
+    return found
+
+
+def tap_errors(time, columns, vdd, start):
+    """Taps whose transitions are not exactly ratio/2 ring rising edges apart, counted after start."""
+    rises = waveform.crossings(time, columns["ring"], vdd / 2, "rise")
+    rises = rises[rises > start]
+    errors = 0
+    for name, ratio in TAPS.items():
+        moments = np.sort(np.concatenate([waveform.crossings(time, columns[name], vdd / 2, edge) for edge in ("rise", "fall")]))
+        moments = moments[moments > start]
+        if moments.size < 2:
+            errors += 1
+            continue
+        causes = np.searchsorted(rises, moments)
+        errors += int(np.sum(np.diff(causes) != ratio // 2))
+    return errors
+
+
+def cycle_faults(time, columns, vt, window):
+    """Level and gap faults of the pulses inside window."""
+    faults = 0
+    for name in LOADS:
+        faults += sum(abs(level - vt) > LEVEL_ERROR for level in waveform.high_levels(time, columns[name], vt, window))
+        faults += sum(abs(level) > LEVEL_ERROR for level in waveform.low_levels(time, columns[name], vt, window))
+    for falling, rising in (("ld", "lt"), ("lt", "ld")):
+        faults += sum(gap <= 0 for gap in waveform.gaps(time, columns[falling], columns[rising], 0.1 * vt, 0.5 * vt, window))
+    return faults
+
+
+def measure(columns, vt, vdd, fout):
+    columns = short_names(columns)
+    time = columns["time"]
+    end = time[-1]
+    found = {}
+
+    starts = [pulse.start for pulse in waveform.pulses(time, columns["lt"], 0.1 * vt, 0.5 * vt) if pulse.start > EN_RISE]
+    bounds = list(zip(starts, starts[1:] + [end]))
+    good = [cycle_faults(time, columns, vt, bound) == 0 for bound in bounds]
+    settled = next((index for index in range(len(good)) if all(good[index:])), None)
+    found["settle_cycles"] = settled + 1 if settled is not None else math.nan
+
+    found["startup_overlap_ps"] = waveform.overlap(time, columns["lt"], columns["ld"], 0.1 * vt) * 1e12
+
+    window = (end - CHECKED / fout, end)
+    rises = waveform.crossings(time, columns["lt"], 0.5 * vt, "rise")
+    rises = rises[rises > EN_RISE][-4:]
+    measured = (rises.size - 1) / (rises[-1] - rises[0]) if rises.size >= 2 else math.nan
+    found["fout_mhz"] = measured / 1e6
+    errors = tap_errors(time, columns, vdd, EN_RISE)
+    errors += int(not abs(measured / fout - 1) <= FREQUENCY_ERROR)
+    errors += cycle_faults(time, columns, vt, window)
+    for name in ("lt", "ld"):
+        count = sum(window[0] <= pulse.start < window[1] for pulse in waveform.pulses(time, columns[name], 0.1 * vt, 0.5 * vt))
+        errors += abs(count - CHECKED)
+    found["errors"] = errors
+
+    inside = (time >= window[0]) & (time <= window[1])
+    supplied = -(vdd * columns["ivdd"] + vt * columns["ivt"])
+    found["power_mw"] = np.trapezoid(supplied[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3
+    return found
+
+
+def main():
+    vdd, vt, fout = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VT", "FOUT"))
+    top = Path.cwd() / "spice" / "anaphix.spice"
+    if not top.is_file():
+        raise ngspice.SimulationError(f"{top} is missing")
+
+    def ring_mhz_at(code):
+        return 1e-6 / frequency.ring_period(code, frequency.FIRST_GUESS * (1 + code / 12), vdd)
+
+    code, ratio, ring_mhz = search(fout, ring_mhz_at)
+    gap_code = 6 if fout < LONG_GAP_BELOW else 0
+    print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nsearch_ring_mhz = {ring_mhz:.6g}")
+
+    ngspice.run(chain_deck(code, ratio, gap_code, fout, vt, vdd, top), "chain")
+    _, _, folder = ngspice.signoff_files()
+    columns = waveform.read(folder / "chain.txt")
+    for name, value in measure(columns, vt, vdd, fout).items():
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = none")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, waveform.MeasurementError, KeyError, ValueError) as error:
+        print(f"chain: {error!r}", file=sys.stderr)
+        sys.exit(1)

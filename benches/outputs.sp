@@ -1,0 +1,61 @@
+* Anaphix outputs into the 1 nH, 0.6 ohm, 1 pF loads
+.param vt=1.2 fout=350e6 gap_code=0
+
+.param period={1/fout}
+.param enable=2n
+.param stop={enable + 4*period}
+* The measured window is the last two periods, so the run must not end on a phase edge. A phase edge
+* follows its clk edge by about 0.5 ns at typical, plus the gap where it rises, scaled from 0.7 at 1.32 V
+* to 1.45 at 1.08 V. The first clk edge is placed so that the run ends mid-phase for gap codes 0 to 3
+* and mid-gap for the longer ones.
+.param gapnominal={gap_code < 1 ? 250p : gap_code < 2 ? 350p : gap_code < 3 ? 500p : gap_code < 4 ? 700p : gap_code < 5 ? 1n : 1.4n}
+.param scale={exp(-3.1*(vdd - 1.2))}
+.param middle={scale*(0.5n + 0.65*gapnominal) + (gap_code < 4 ? period/4 : 0)}
+.param firstclk={enable + period - middle}
+.csparam stop={stop}
+.csparam step={period/300}
+
+vsupply vdd 0 {vdd}
+vrail vt 0 {vt}
+
+venable enablesource 0 pwl(0 0 {enable} 0 {enable+50p} {vdd})
+renable enablesource en 100
+vclock clocksource 0 pulse(0 {vdd} {firstclk} 50p 50p {period/2-50p} {period})
+rclock clocksource clk 100
+* q2 is clk at divide-by-2
+rq2 clocksource q2 100
+
+vgap0 gap0source 0 {vdd*(floor(gap_code) - 2*floor(gap_code/2))}
+rgap0 gap0source gap0 100
+vgap1 gap1source 0 {vdd*(floor(gap_code/2) - 2*floor(gap_code/4))}
+rgap1 gap1source gap1 100
+vgap2 gap2source 0 {vdd*(floor(gap_code/4) - 2*floor(gap_code/8))}
+rgap2 gap2source gap2 100
+
+xnov clk q2 en gap0 gap1 gap2 pt pd vdd 0 nonoverlap
+xout pt pd en phit phitb phid phidb vdd vt 0 output_stage
+
+lphit phit phitseries 1n
+rphit phitseries lt 0.6
+cphit lt 0 1p
+lphitb phitb phitbseries 1n
+rphitb phitbseries ltb 0.6
+cphitb ltb 0 1p
+lphid phid phidseries 1n
+rphid phidseries ld 0.6
+cphid ld 0 1p
+lphidb phidb phidbseries 1n
+rphidb phidbseries ldb 0.6
+cphidb ldb 0 1p
+
+.option method=gear reltol=1e-4
+.save v(lt) v(ltb) v(ld) v(ldb)
+
+* lt is also nutmeg's less-than operator, so the load nodes are quoted below
+.control
+tran $&step $&stop
+set wr_singlescale
+set wr_vecnames
+wrdata outputs.txt v("lt") v("ltb") v("ld") v("ldb")
+.endc
+.end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
+through it (headroom, range, start-up at the worst corner, the logic's sequences and the CPU time of the longest
+run) and reported only faults they could show. A second reading of the plan against the specification added the
+cases S1 to S4. The table keeps each finding, how the design answers it and what covers it. A run named here is
+part of ``signoff run signoff/anaphix.toml`` unless it says otherwise, and a case marked for a later milestone
+stands on the pending list (``signoff/pending``) until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ring built from the first unit delay misses 700 MHz at slow (645 to 675 MHz), and one coarse element
+       is a 21 to 27 % step near 350 MHz.
+     - serious
+     - Code 0 aims at 1150 MHz at typical. Coarse thermometer elements carry a 2-bit fine trim of switched NAND
+       loads, so every code step is about 6 % and at most 12 %. The step figure includes the pairs that straddle
+       350 and 30 MHz.
+     - ``frequency`` at every corner (rows ring_top_slow, frequency_top, frequency_step,
+       frequency_monotonic); code 0 and the largest step at ss, 1.08 V, 0 C, run once outside CI
+       (design notes).
+   * - R2
+     - The rows that the specification judges on the extracted layout (high level, edge, skew) were only
+       judged on the schematic.
+     - serious
+     - The drawn output stage gets its layout key in the configuration, so the outputs bench simulates the
+       extracted netlist, and a configuration of its own adds DRC, LVS and the skew row.
+     - Second milestone (pending: the drawn output stage).
+   * - R3
+     - With en low the coupled pg nodes drift to vt. The first edge after en then lifts pg to vt plus
+       alpha vdd (2.35 V) and overstresses the driver and clamp oxides.
+     - serious
+     - A park state while en is low or vdd is absent: capacitor core nodes at vdd, every pg tied to vt,
+       PhiT and PhiD pulled low, PhiTB and PhiDB held at vt, released complements first.
+     - ``powerup`` with every pg preset to vt (rows powerup_gate_source and powerup_gate_drain, 1.45 V or
+       less, every corner, vt 0.7 and 1.2 V, 0 and 85 C).
+   * - R4
+     - vt present without vdd turns every pull-up on, so PhiT and PhiD overlap at vt.
+     - serious
+     - The park signal lives on vt and is asserted when vdd is absent (an inverter on vt reads vdd).
+     - ``powerup``, vt first with vdd at 0, then vdd removed while running (row powerup_overlap, 0 ps).
+   * - R5
+     - The cross-coupled generator holds its gap only while the gap is under about half the half period. At
+       350 MHz gap code 4 splits PhiD and code 5 removes PhiT.
+     - serious
+     - Reset-dominant delay paths, en retimed to clk inside the generator, and a legality table in the
+       sequencer that refuses a gap above half the half period.
+     - ``outputs`` at 350 MHz over gap codes 0 to 5 at every corner (rows gap_codes_overlap and
+       gap_codes_pulses); the chain's start-up rows; the logic bench's refused words (third milestone).
+   * - R6
+     - Code changes while running cut runt pulses, and divide and gap fields crossing bit by bit give illegal
+       pairs in transit.
+     - serious
+     - Gap select retimed to change only while old and new taps agree, a glitch-free divider mux, one
+       synchronised request toggle for the whole word, and an order of application that keeps every
+       intermediate pair legal.
+     - Chain runs with the sequencer stepping codes (third milestone).
+   * - R7
+     - A word written while the ring is stopped waits for q16, which is stopped too, so the outputs start at
+       stale codes.
+     - serious
+     - A word loaded while en is low goes straight to the running registers.
+     - The chain loads its codes while en is low and judges the first cycles after en (rows function,
+       startup_settle); the logic bench (third milestone).
+   * - R8
+     - The sequencer has no reset, so every flop starts unknown.
+     - serious
+     - rst_n clears both clock domains and is released synchronously in each.
+     - Icarus reset test (third milestone).
+   * - R9
+     - The CPU budget was too small for the chain.
+     - serious
+     - The chain finds its code on the ring alone, loads it while en is low and stops six output cycles after
+       en. The rates were measured and the budget redone.
+     - CPU figures in the design notes; every run inside the CI time.
+   * - R10
+     - At 30 ohm the fast corner rings with 18 % overshoot and the NMOS sees 1.53 V.
+     - minor
+     - Final stages sized for 37 ohm or more at fast.
+     - ``outputs`` at fast, vt 1.2 V (high_level); ``powerup`` device voltages at fast.
+   * - R11
+     - The first final stages gave 220 to 230 ps edges at slow and hot.
+     - minor
+     - Finals sized for about 70 ohm at slow and 85 C, capacitor scaled to keep alpha at 0.85 or more.
+     - Row edge at slow, 0 and 85 C.
+   * - R12
+     - The divider's first stage must toggle at twice the ring's top.
+     - minor
+     - First stage sized for 3.3 GHz at fast.
+     - ``frequency`` checks q2 at code 0 at every corner (row divider_top).
+   * - R13
+     - The output frequency plan was arithmetic on the ring alone.
+     - minor
+     - The chain counts every divider tap's ratio in every run.
+     - ``chain`` errors at every corner (rows function_typical, function).
+   * - S1
+     - A ring code that changes while the ring runs can reach the switched element while an edge is in it,
+       and the binary-to-thermometer decoder can glitch as 0111 becomes 1000, so a runt or an extra edge
+       reaches the outputs.
+     - serious
+     - The decoded sel and trim bits are registered beside the ring, clocked by a ring edge at which old and
+       new paths hold equal levels. A running coarse-code change joins the transistor benches.
+     - Third milestone, with the sequencer (pending). A first look at a raw code change is in the design notes.
+   * - S2
+     - The gap is applied before a slower ring code is reached, so at /2 a gap of 1.4 ns meets a half period of
+       0.87 ns and phases vanish for about 80 output cycles.
+     - serious
+     - The legality rule covers ring code, divide and gap together at every step: gaps shorten before any
+       period reduction and lengthen only after ring and divider reach their targets.
+     - Logic bench assertion (third milestone, pending).
+   * - S3
+     - The word transfer has no acknowledge. A second word can overwrite the shadow register while q16 copies
+       it, and two toggles within one q16 period cancel.
+     - serious
+     - An acknowledge toggle returns, the shadow register holds until it arrives, a word loaded meanwhile is
+       refused with a status flag, and a pending request is cancelled when en falls.
+     - Logic bench (third milestone, pending).
+   * - S4
+     - After reset the q16-domain registers stay in reset while q16 is stopped, so the first word loaded with
+       en low is lost and the ring starts at the slowest code.
+     - serious
+     - The running registers' reset is released in the port domain, they have a write path while q16 is
+       stopped, and en rises only after the decoded codes have settled.
+     - Logic bench with q16 stopped while en is low (third milestone, pending).

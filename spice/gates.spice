@@ -1,0 +1,29 @@
+* Anaphix shared gates, sg13_lv, sized per instance
+* Diffusions follow the kit's cells: 0.34 um drain and source, perimeter 2 (w + 0.34 um).
+
+.subckt inv a y vdd vss wn=0.72u wp=1.12u l=0.13u
+xmn y a vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l={l} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+.ends inv
+
+* a on the output side of the stack, b at ground
+.subckt nand2 a b y vdd vss wn=1.44u wp=2.24u l=0.13u
+xma y a vdd vdd sg13_lv_pmos w={wp} l={l} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+xmb y b vdd vdd sg13_lv_pmos w={wp} l={l} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+xna y a mid vss sg13_lv_nmos w={wn} l={l} as={wn*0.19e-6} ad={wn*0.34e-6} ps={wn+0.38e-6} pd={2*(wn+0.34e-6)}
+xnb mid b vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.34e-6} ad={wn*0.19e-6} ps={2*(wn+0.34e-6)} pd={wn+0.38e-6}
+.ends nand2
+
+* a on the output side of the stack, b at the supply
+.subckt nor2 a b y vdd vss wn=0.72u wp=2.24u l=0.13u
+xpa y a mid vdd sg13_lv_pmos w={wp} l={l} as={wp*0.19e-6} ad={wp*0.34e-6} ps={wp+0.38e-6} pd={2*(wp+0.34e-6)}
+xpb mid b vdd vdd sg13_lv_pmos w={wp} l={l} as={wp*0.34e-6} ad={wp*0.19e-6} ps={2*(wp+0.34e-6)} pd={wp+0.38e-6}
+xna y a vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xnb y b vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+.ends nor2
+
+* transmission gate, n gate on c, p gate on cb
+.subckt tgate a y c cb vdd vss wn=0.72u wp=1.12u l=0.13u
+xmn a c y vss sg13_lv_nmos w={wn} l={l} as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xmp a cb y vdd sg13_lv_pmos w={wp} l={l} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+.ends tgate

@@ -1,0 +1,106 @@
+import math
+
+import numpy as np
+import pytest
+
+from anaphix import chain
+from synthetic import pulse_train, timebase, toggling
+
+NS = 1e-9
+VDD = 1.2
+VT = 0.7
+
+
+@pytest.mark.parametrize("fout, ratio", [(350, 2), (60, 16), (30, 16), (200, 4), (500, 2), (10, 16)])
+def test_choose_ratio(fout, ratio):
+    assert chain.choose_ratio(fout, 1150, 240) == ratio
+
+
+def test_choose_ratio_prefers_the_largest_that_fits():
+    assert chain.choose_ratio(60, 730, 150) == 8
+    assert chain.choose_ratio(350, 1660, 350) == 4
+
+
+def test_search_bisects_a_monotonic_table():
+    table = [1150 / 1.025 ** code for code in range(64)]
+    asked = []
+
+    def ring(code):
+        asked.append(code)
+        return table[code]
+
+    code, ratio, ring_mhz = chain.search(60e6, ring)
+    assert ratio == 16
+    assert code == min(range(64), key=lambda c: abs(math.log(table[c] / 960)))
+    assert ring_mhz == table[code]
+    assert len(asked) <= 9
+
+
+def ring_and_taps(wrong=None):
+    """A 1 GHz ring from 5.5 ns and taps that toggle 30 ps after every ratio/2-th rising edge."""
+    time = timebase(59 * NS)
+    rises = [5.5 * NS + k * NS for k in range(54)]
+    ring = toggling(time, sorted(rises + [rise + 0.5 * NS for rise in rises]), VDD)
+    columns = {"time": time, "ring": ring}
+    for name, ratio in chain.TAPS.items():
+        step = ratio // 2 + (1 if name == wrong else 0)
+        columns[name] = toggling(time, [rise + 30e-12 for rise in rises[::step]], VDD)
+    return time, columns
+
+
+def test_taps_of_a_good_divider():
+    time, columns = ring_and_taps()
+    assert chain.tap_errors(time, columns, VDD, chain.EN_RISE) == 0
+
+
+@pytest.mark.parametrize("wrong", ["q2", "q16"])
+def test_a_tap_with_the_wrong_ratio_is_an_error(wrong):
+    time, columns = ring_and_taps(wrong)
+    assert chain.tap_errors(time, columns, VDD, chain.EN_RISE) > 0
+
+
+def test_a_stopped_tap_is_an_error():
+    time, columns = ring_and_taps()
+    columns["q8"] = np.zeros_like(time)
+    assert chain.tap_errors(time, columns, VDD, chain.EN_RISE) == 1
+
+
+def whole_run(first_high=VT, overlap=False):
+    """Taps as above and outputs at 250 MHz (4 ns): lt from 7 ns, ld 2 ns later, 1.6 ns flat tops; 1 mA from vdd and
+    2 mA from vt."""
+    time, columns = ring_and_taps()
+    starts = [7 * NS + k * 4 * NS for k in range(13)]
+    lt = pulse_train(time, starts, 1.6 * NS, VT)
+    ld = pulse_train(time, [start + 2 * NS for start in starts], 1.6 * NS, VT)
+    ld = np.where(time < 11.5 * NS, ld * first_high / VT, ld)
+    if overlap:
+        ld = np.maximum(ld, pulse_train(time, [8.55 * NS], 0.1 * NS, VT))
+    named = {f"xdut.{name}": values for name, values in columns.items() if name != "time"}
+    return {"time": time, **named, "load_t": lt, "load_tb": VT - lt, "load_d": ld, "load_db": VT - ld,
+            "i(vvdd)": np.full_like(time, -1e-3), "i(vvt)": np.full_like(time, -2e-3)}
+
+
+def test_measure_a_clean_run():
+    found = chain.measure(whole_run(), VT, VDD, 250e6)
+    assert found["errors"] == 0
+    assert found["settle_cycles"] == 1
+    assert found["startup_overlap_ps"] == 0
+    assert found["fout_mhz"] == pytest.approx(250, rel=1e-4)
+    assert found["power_mw"] == pytest.approx(1.2 + 1.4, rel=1e-6)
+
+
+def test_a_low_first_pulse_delays_settling():
+    found = chain.measure(whole_run(first_high=VT - 0.05), VT, VDD, 250e6)
+    assert found["settle_cycles"] == 2
+    assert found["errors"] == 0
+
+
+def test_a_startup_overlap_is_measured():
+    found = chain.measure(whole_run(overlap=True), VT, VDD, 250e6)
+    # the bump on ld is above 70 mV from 8.56 ns, and lt falls through 70 mV at 8.79 ns
+    assert found["startup_overlap_ps"] == pytest.approx(230, abs=0.5)
+
+
+def test_a_wrong_frequency_is_an_error():
+    found = chain.measure(whole_run(), VT, VDD, 350e6)
+    assert found["errors"] >= 1
