@@ -15,7 +15,7 @@ test:
 
 # whole circuit at the typical corner, 350 MHz, vt 1.2 V, and a PNG of the four phases
 main:
-	signoff sim $(CONFIG) chain --corner tt --at fout=350e6,vt=1.2 --out build/main
+	signoff sim $(CONFIG) chain --corner tt --at fout=350e6 --at vt=1.2 --out build/main
 	$(PYTHON) -m anaphix.plot build/main build/phases.png
 
 signoff:

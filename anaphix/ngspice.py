@@ -41,7 +41,7 @@ def run(text, name):
     (folder / f"{name}.log").write_text(log)
     found = ERRORS.search(log)
     if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        reason = log[log.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}")
     return log
 

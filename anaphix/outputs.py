@@ -12,29 +12,49 @@ PAIRS = (("lt", "ltb"), ("ld", "ldb"))
 PERIODS = 2
 
 
+def _worst(pick, values, scale):
+    return pick(values) * scale if values else math.nan
+
+
 def measure(columns, vt, fout, periods=PERIODS):
-    """Worst gap, level error, edge and skew over the last periods of the run, and the pulses counted there."""
+    """Worst gap, level error, edge and skew over the last periods of the run, and the pulses counted there.
+    A figure that the waveforms do not allow (an edge that turns back before 90 %, say) is nan, and the others
+    are still measured."""
     time = columns["time"]
     window = (time[-1] - periods / fout, time[-1])
     low, high = 0.1 * vt, 0.5 * vt
+
+    def gaps():
+        found = waveform.gaps(time, columns["ld"], columns["lt"], low, high, window)
+        return _worst(min, found + waveform.gaps(time, columns["lt"], columns["ld"], low, high, window), 1e12)
+
+    def high_error():
+        levels = [level for name in LOADS for level in waveform.high_levels(time, columns[name], vt, window)]
+        return _worst(max, [abs(level - vt) for level in levels], 1e3)
+
+    def edge():
+        return _worst(max, [edge for name in LOADS for edge in waveform.edges(time, columns[name], vt, window)], 1e12)
+
+    def skew():
+        found = [skew for true, complement in PAIRS for skew in waveform.skews(time, columns[true], columns[complement], vt, window)]
+        return _worst(max, found, 1e12)
+
+    def overlap():
+        return waveform.overlap(time, columns["lt"], columns["ld"], low, window) * 1e12
+
+    def pulse_errors():
+        counted = [sum(window[0] <= pulse.start < window[1] for pulse in waveform.pulses(time, columns[name], low, high))
+                   for name in ("lt", "ld")]
+        return sum(abs(count - periods) for count in counted)
+
     found = {}
-
-    gaps = waveform.gaps(time, columns["ld"], columns["lt"], low, high, window)
-    gaps += waveform.gaps(time, columns["lt"], columns["ld"], low, high, window)
-    found["gap_min_ps"] = min(gaps) * 1e12 if gaps else math.nan
-
-    levels = [level for name in LOADS for level in waveform.high_levels(time, columns[name], vt, window)]
-    found["high_error_mv"] = max(abs(level - vt) for level in levels) * 1e3 if levels else math.nan
-
-    edges = [edge for name in LOADS for edge in waveform.edges(time, columns[name], vt, window)]
-    found["edge_max_ps"] = max(edges) * 1e12 if edges else math.nan
-
-    skews = [skew for true, complement in PAIRS for skew in waveform.skews(time, columns[true], columns[complement], vt, window)]
-    found["skew_max_ps"] = max(skews) * 1e12 if skews else math.nan
-
-    found["overlap_ps"] = waveform.overlap(time, columns["lt"], columns["ld"], low, window) * 1e12
-    counted = [sum(window[0] <= pulse.start < window[1] for pulse in waveform.pulses(time, columns[name], low, high)) for name in ("lt", "ld")]
-    found["pulse_errors"] = sum(abs(count - periods) for count in counted)
+    for name, figure in (("gap_min_ps", gaps), ("high_error_mv", high_error), ("edge_max_ps", edge),
+                         ("skew_max_ps", skew), ("overlap_ps", overlap), ("pulse_errors", pulse_errors)):
+        try:
+            found[name] = figure()
+        except waveform.MeasurementError as error:
+            print(f"outputs: {name} not measured: {error}", file=sys.stderr)
+            found[name] = math.nan
     return found
 
 

@@ -56,7 +56,34 @@ Shortest gap 600 ps instead of 250 ps
 Output stage
 ------------
 
-OUTPUT_STAGE_NOTES
+Ringing at fast
+   The finals alone came to 20 to 27 ohm at fast, against the load's 31.6 ohm, and rang with 11 % overshoot and
+   16 % undershoot. A 15 ohm rppd now sits in series with each output and the pull-down went from 35 to 25 um.
+   The slow edge is still 175 ps.
+
+Output kicked above vt before a phase ends
+   The pull-up turned off before the pull-down took over, so the rising pg kicked the output about 14 mV above
+   vt. A faster pull-down gate inverter (6/6 um) and a rebalanced core NAND (14/12 um) brought it to about
+   6 mV with the complement skew under 10 ps.
+
+Overlap while vt powers up
+   With a 1 ns vt ramp the pg park gate followed vt up through the park PMOS's gate capacitance, pg stayed low
+   and the pull-ups turned on, with 561 ps of overlap. The vdd-absent signal now acts on the pg park gate
+   directly, through an AOI on vt.
+
+Slow release at vt 0.7 V
+   The vt logic and the level shifter took up to 3.4 ns to release the core nodes at slow and 0 C. One vt gate
+   level went, and the AOI pull-up (24 um), the shifter's NMOS (8 um) and the release NAND were widened. The
+   core nodes now let go 1.2 ns after en at slow and 0.5 ns at fast.
+
+vdd lost in 1 ns at 85 C
+   The idle pg was dragged down with its core node, because a 4 um clamp could not supply the 1.6 mA needed,
+   and the phases overlapped by 0.4 to 3.2 ns. The clamps are now 8 um, and the idle pg droops by 0.3 V at
+   most.
+
+Keepers released before the core node
+   At fast and vt 1.2 V the keepers let go about 65 ps before the complement's core node fell. They now follow
+   three inverters behind the release signal.
 
 Benches
 -------
@@ -70,8 +97,14 @@ Frequency bench too slow for CI
    after en agrees with the next one within 0.2 %, because every node starts from a rail.
 
 Load nodes named lt
-   In a control section ``lt`` is nutmeg's less-than operator, so ``v(lt)`` failed. The chain names its load
-   nodes load_t, load_tb, load_d and load_db.
+   In a control section ``lt`` is nutmeg's less-than operator, so ``v(lt)`` failed. The outputs deck quotes the
+   node names, and the chain names its load nodes load_t, load_tb, load_d and load_db.
+
+Measured window cut by the end of the run
+   The outputs bench measures the last two periods. Where the run ended inside an edge, the edge had no 90 %
+   crossing and the measurement stopped. The deck now places its first clk edge from a delay estimate scaled by
+   vdd, so the run ends inside a phase or a gap, and the measurement leaves out an edge that the end of the run
+   cuts short while it still moves its own way. An edge that turns back before 90 % still fails.
 
 CPU budget
 ----------

@@ -46,7 +46,8 @@ stands on the pending list (``signoff/pending``) until then.
      - vt present without vdd turns every pull-up on, so PhiT and PhiD overlap at vt.
      - serious
      - The park signal lives on vt and is asserted when vdd is absent (an inverter on vt reads vdd).
-     - ``powerup``, vt first with vdd at 0, then vdd removed while running (row powerup_overlap, 0 ps).
+     - ``powerup``, vt present with vdd held at 0, then vdd removed while running (row powerup_overlap,
+       0 ps); ``chain``, vt ramped first with vdd at 0 (row startup_overlap, every corner).
    * - R5
      - The cross-coupled generator holds its gap only while the gap is under about half the half period. At
        350 MHz gap code 4 splits PhiD and code 5 removes PhiT.

@@ -1,15 +1,6 @@
 * Anaphix divider, TSPC ripple /2 /4 /8 /16 with glitch-free output mux
 .include gates.spice
 
-* single devices with the kit's cell diffusions
-.subckt divider_nmos d g s b w=0.5u l=0.13u
-xm d g s b sg13_lv_nmos w={w} l={l} as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-.ends divider_nmos
-
-.subckt divider_pmos d g s b w=0.5u l=0.13u
-xm d g s b sg13_lv_pmos w={w} l={l} as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-.ends divider_pmos
-
 * TSPC toggle stage, out falls on every other rising clk edge
 * While enb is high the precharge is cut and y is pulled low, so out sits high
 * statically whatever clk does, and the first rising clk edge after release
@@ -17,43 +8,20 @@ xm d g s b sg13_lv_pmos w={w} l={l} as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e
 * The precharge stack is twice as wide so that y charges as fast as through a
 * single device. xnr only holds y while the clock is stopped.
 .subckt divider_toggle clk enb out vdd vss wn=0.5u wp=0.8u
-xp1 a out vdd vdd divider_pmos w={wp}
-xp2 x clk a vdd divider_pmos w={wp}
-xn1 x out vss vss divider_nmos w={wn}
+xp1 a out vdd vdd pfet w={wp}
+xp2 x clk a vdd pfet w={wp}
+xn1 x out vss vss nfet w={wn}
 
-xpr b enb vdd vdd divider_pmos w={2*wp}
-xp3 y clk b vdd divider_pmos w={2*wp}
-xn2 y x c vss divider_nmos w={wn}
-xn3 c clk vss vss divider_nmos w={wn}
-xnr y enb vss vss divider_nmos w=0.3u
+xpr b enb vdd vdd pfet w={2*wp}
+xp3 y clk b vdd pfet w={2*wp}
+xn2 y x c vss nfet w={wn}
+xn3 c clk vss vss nfet w={wn}
+xnr y enb vss vss nfet w=0.3u
 
-xp4 out y vdd vdd divider_pmos w={wp}
-xn4 out y d vss divider_nmos w={wn}
-xn5 d clk vss vss divider_nmos w={wn}
+xp4 out y vdd vdd pfet w={wp}
+xn4 out y d vss nfet w={wn}
+xn5 d clk vss vss nfet w={wn}
 .ends divider_toggle
-
-* static latch, transparent while e is high
-* The feedback devices are minimum, they only hold the level.
-.subckt divider_latch d e eb q qb vdd vss wn=0.72u wp=1u
-xpi1 a d vdd vdd divider_pmos w={wp}
-xpi2 qb eb a vdd divider_pmos w={wp}
-xni2 qb e b vss divider_nmos w={wn}
-xni1 b d vss vss divider_nmos w={wn}
-xout qb q vdd vss inv wn=0.5u wp=1u
-xpf1 c q vdd vdd divider_pmos w=0.3u
-xpf2 qb e c vdd divider_pmos w=0.3u
-xnf2 qb eb f vss divider_nmos w=0.3u
-xnf1 f q vss vss divider_nmos w=0.3u
-.ends divider_latch
-
-.subckt divider_nand3 a b c y vdd vss wn=0.72u wp=0.72u
-xpa y a vdd vdd divider_pmos w={wp}
-xpb y b vdd vdd divider_pmos w={wp}
-xpc y c vdd vdd divider_pmos w={wp}
-xna y a m1 vss divider_nmos w={wn}
-xnb m1 b m2 vss divider_nmos w={wn}
-xnc m2 c vss vss divider_nmos w={wn}
-.ends divider_nand3
 
 .subckt divider clk en div0 div1 q2 q4 q8 q16 clkout vdd vss
 * en drives four reset pairs and must release them within half a ring period
@@ -97,20 +65,20 @@ xhold q16n en master vdd vss nand2 wn=0.5u wp=0.72u
 xholdi master masterb vdd vss inv wn=0.36u wp=0.72u
 xlow1 tap2 q4 low24 vdd vss nor2 wn=0.5u wp=1.5u
 xlow2 q8 tap16 low816 vdd vss nor2 wn=0.5u wp=1.5u
-xwin low24 low816 en windowb vdd vss divider_nand3 wn=0.72u wp=0.5u
+xwin low24 low816 en windowb vdd vss nand3 wn=0.72u wp=0.5u
 xopen windowb en slave vdd vss nand2 wn=0.72u wp=1.12u
 xopeni slave slaveb vdd vss inv wn=0.5u wp=1u
-xm0 div0 master masterb held0 held0b vdd vss divider_latch wn=0.36u wp=0.5u
-xm1 div1 master masterb held1 held1b vdd vss divider_latch wn=0.36u wp=0.5u
-xs0 held0 slave slaveb sel0 sel0b vdd vss divider_latch
-xs1 held1 slave slaveb sel1 sel1b vdd vss divider_latch
+xm0 div0 master masterb held0 held0b vdd vss latch wn=0.36u wp=0.5u
+xm1 div1 master masterb held1 held1b vdd vss latch wn=0.36u wp=0.5u
+xs0 held0 slave slaveb sel0 sel0b vdd vss latch
+xs1 held1 slave slaveb sel1 sel1b vdd vss latch
 
 * tap mux
 * one gate load on each tap, the inverter drives the non-overlap clk input
-xa2 tap2 sel1b sel0b pick2 vdd vss divider_nand3
-xa4 q4 sel1b sel0 pick4 vdd vss divider_nand3
-xa8 q8 sel1 sel0b pick8 vdd vss divider_nand3
-xa16 tap16 sel1 sel0 pick16 vdd vss divider_nand3
+xa2 tap2 sel1b sel0b pick2 vdd vss nand3
+xa4 q4 sel1b sel0 pick4 vdd vss nand3
+xa8 q8 sel1 sel0b pick8 vdd vss nand3
+xa16 tap16 sel1 sel0 pick16 vdd vss nand3
 xo1 pick2 pick4 pick24 vdd vss nand2 wn=0.72u wp=1.12u
 xo2 pick8 pick16 pick816 vdd vss nand2 wn=0.72u wp=1.12u
 xo3 pick24 pick816 muxb vdd vss nor2 wn=0.72u wp=2.24u

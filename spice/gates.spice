@@ -27,3 +27,36 @@ xnb y b vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*
 xmn a c y vss sg13_lv_nmos w={wn} l={l} as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
 xmp a cb y vdd sg13_lv_pmos w={wp} l={l} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
 .ends tgate
+
+* single devices with the kit's cell diffusions
+.subckt nfet d g s b w=0.5u l=0.13u
+xm d g s b sg13_lv_nmos w={w} l={l} as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+.ends nfet
+
+.subckt pfet d g s b w=0.5u l=0.13u
+xm d g s b sg13_lv_pmos w={w} l={l} as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
+.ends pfet
+
+* a on the output side of the stack
+.subckt nand3 a b c y vdd vss wn=0.72u wp=0.72u
+xpa y a vdd vdd pfet w={wp}
+xpb y b vdd vdd pfet w={wp}
+xpc y c vdd vdd pfet w={wp}
+xna y a m1 vss nfet w={wn}
+xnb m1 b m2 vss nfet w={wn}
+xnc m2 c vss vss nfet w={wn}
+.ends nand3
+
+* static latch, transparent while e is high; wno and wpo size the output inverter
+* The feedback devices are minimum, they only hold the level.
+.subckt latch d e eb q qb vdd vss wn=0.72u wp=1u wno=0.5u wpo=1u
+xpi1 a d vdd vdd pfet w={wp}
+xpi2 qb eb a vdd pfet w={wp}
+xni2 qb e b vss nfet w={wn}
+xni1 b d vss vss nfet w={wn}
+xout qb q vdd vss inv wn={wno} wp={wpo}
+xpf1 c q vdd vdd pfet w=0.3u
+xpf2 qb e c vdd pfet w=0.3u
+xnf2 qb eb f vss nfet w=0.3u
+xnf1 f q vss vss nfet w=0.3u
+.ends latch

@@ -1,67 +1,35 @@
 * Anaphix non-overlap generator, cross-coupled NANDs with reset-dominant delay paths
 .include gates.spice
 
-* single devices with the kit's cell diffusions
-.subckt nonoverlap_nmos d g s b w=0.5u l=0.13u
-xm d g s b sg13_lv_nmos w={w} l={l} as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-.ends nonoverlap_nmos
-
-.subckt nonoverlap_pmos d g s b w=0.5u l=0.13u
-xm d g s b sg13_lv_pmos w={w} l={l} as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
-.ends nonoverlap_pmos
-
-.subckt nonoverlap_nand3 a b c y vdd vss wn=0.72u wp=0.72u
-xpa y a vdd vdd nonoverlap_pmos w={wp}
-xpb y b vdd vdd nonoverlap_pmos w={wp}
-xpc y c vdd vdd nonoverlap_pmos w={wp}
-xna y a m1 vss nonoverlap_nmos w={wn}
-xnb m1 b m2 vss nonoverlap_nmos w={wn}
-xnc m2 c vss vss nonoverlap_nmos w={wn}
-.ends nonoverlap_nand3
-
-* static latch, transparent while e is high
-* Minimum devices, the code has a whole phase to settle.
-.subckt nonoverlap_latch d e eb q qb vdd vss
-xpi1 a d vdd vdd nonoverlap_pmos w=0.5u
-xpi2 qb eb a vdd nonoverlap_pmos w=0.5u
-xni2 qb e b vss nonoverlap_nmos w=0.36u
-xni1 b d vss vss nonoverlap_nmos w=0.36u
-xout qb q vdd vss inv wn=0.36u wp=0.5u
-xpf1 c q vdd vdd nonoverlap_pmos w=0.3u
-xpf2 qb e c vdd nonoverlap_pmos w=0.3u
-xnf2 qb eb f vss nonoverlap_nmos w=0.3u
-xnf1 f q vss vss nonoverlap_nmos w=0.3u
-.ends nonoverlap_latch
-
-* the same latch with q held low while r is high
+* the shared static latch with q held low while r is high
 .subckt nonoverlap_rlatch d e eb r q vdd vss
-xpi1 a d vdd vdd nonoverlap_pmos w=0.5u
-xpi2 qb eb a vdd nonoverlap_pmos w=0.5u
-xni2 qb e b vss nonoverlap_nmos w=0.36u
-xni1 b d vss vss nonoverlap_nmos w=0.36u
+xpi1 a d vdd vdd pfet w=0.5u
+xpi2 qb eb a vdd pfet w=0.5u
+xni2 qb e b vss nfet w=0.36u
+xni1 b d vss vss nfet w=0.36u
 xout qb r q vdd vss nor2 wn=0.36u wp=1u
-xpf1 c q vdd vdd nonoverlap_pmos w=0.3u
-xpf2 qb e c vdd nonoverlap_pmos w=0.3u
-xnf2 qb eb f vss nonoverlap_nmos w=0.3u
-xnf1 f q vss vss nonoverlap_nmos w=0.3u
+xpf1 c q vdd vdd pfet w=0.3u
+xpf2 qb e c vdd pfet w=0.3u
+xnf2 qb eb f vss nfet w=0.3u
+xnf1 f q vss vss nfet w=0.3u
 .ends nonoverlap_rlatch
 
 * delay stage, NAND of a and rn: rn low forces y high at once
 * The a devices carry the delay and get the long channel, the rn devices stay
 * short so that the reset is fast whatever the delay.
 .subckt nonoverlap_stagen a rn y vdd vss l=0.13u
-xpa y a vdd vdd nonoverlap_pmos w=0.3u l={l}
-xpr y rn vdd vdd nonoverlap_pmos w=0.4u
-xna y a m vss nonoverlap_nmos w=0.5u l={l}
-xnr m rn vss vss nonoverlap_nmos w=0.72u
+xpa y a vdd vdd pfet w=0.3u l={l}
+xpr y rn vdd vdd pfet w=0.4u
+xna y a m vss nfet w=0.5u l={l}
+xnr m rn vss vss nfet w=0.72u
 .ends nonoverlap_stagen
 
 * delay stage, NOR of a and r: r high forces y low at once
 .subckt nonoverlap_stagep a r y vdd vss l=0.13u
-xpr m r vdd vdd nonoverlap_pmos w=1.2u
-xpa y a m vdd nonoverlap_pmos w=1u l={l}
-xnr y r vss vss nonoverlap_nmos w=0.3u
-xna y a vss vss nonoverlap_nmos w=0.3u l={l}
+xpr m r vdd vdd pfet w=1.2u
+xpa y a m vdd pfet w=1u l={l}
+xnr y r vss vss nfet w=0.3u
+xna y a vss vss nfet w=0.3u l={l}
 .ends nonoverlap_stagep
 
 * TSPC flip-flop for the long taps, q samples the inverse of d on rising q2
@@ -69,17 +37,17 @@ xna y a vss vss nonoverlap_nmos w=0.3u l={l}
 * at once and counts q2 edges only from the end of the phase. Minimum devices,
 * q2 runs at half the ring rate at most.
 .subckt nonoverlap_flop d q2 phase phaseb q vdd vss
-xp1 a d vdd vdd nonoverlap_pmos w=0.5u
-xp2 x q2 a vdd nonoverlap_pmos w=0.5u
-xn1 x d vss vss nonoverlap_nmos w=0.36u
-xp3 y q2 vdd vdd nonoverlap_pmos w=0.5u
-xpr y phaseb vdd vdd nonoverlap_pmos w=0.5u
-xn2 y x c vss nonoverlap_nmos w=0.36u
-xn3 c q2 vss vss nonoverlap_nmos w=0.36u
-xp4 q y vdd vdd nonoverlap_pmos w=0.5u
-xn4 q y e vss nonoverlap_nmos w=0.36u
-xn5 e q2 vss vss nonoverlap_nmos w=0.36u
-xnr q phase vss vss nonoverlap_nmos w=0.36u
+xp1 a d vdd vdd pfet w=0.5u
+xp2 x q2 a vdd pfet w=0.5u
+xn1 x d vss vss nfet w=0.36u
+xp3 y q2 vdd vdd pfet w=0.5u
+xpr y phaseb vdd vdd pfet w=0.5u
+xn2 y x c vss nfet w=0.36u
+xn3 c q2 vss vss nfet w=0.36u
+xp4 q y vdd vdd pfet w=0.5u
+xn4 q y e vss nfet w=0.36u
+xn5 e q2 vss vss nfet w=0.36u
+xnr q phase vss vss nfet w=0.36u
 .ends nonoverlap_flop
 
 * One delay path: done rises a gap after the phase ends and falls as soon as
@@ -88,9 +56,9 @@ xnr q phase vss vss nonoverlap_nmos w=0.36u
 .subckt nonoverlap_path fast phase phaseb q2 gap0 gap1 gap2 enb done vdd vss
 xshut phase enb shut vdd vss nor2 wn=0.36u wp=1u
 xopen shut open vdd vss inv wn=0.36u wp=0.72u
-xg0 gap0 open shut sel0 sel0b vdd vss nonoverlap_latch
-xg1 gap1 open shut sel1 sel1b vdd vss nonoverlap_latch
-xg2 gap2 open shut sel2 sel2b vdd vss nonoverlap_latch
+xg0 gap0 open shut sel0 sel0b vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
+xg1 gap1 open shut sel1 sel1b vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
+xg2 gap2 open shut sel2 sel2b vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
 
 * tapped chain, about 1.4x per tap
 * tap0 sets the shortest gap on its own, past the select tree. It is two plain
@@ -160,8 +128,8 @@ xsr2 treset ed edb vdd vss nor2 wn=0.36u wp=1u
 * Each NAND feeds three inverters: the fast tap that starts the other path, the
 * reset lines (about 20 fF) and the driver, so the shortest gap sees only the
 * tap load.
-xnt ddone clkt et tnand vdd vss nonoverlap_nand3 wn=2u wp=1.5u
-xnd tdone clkb ed dnand vdd vss nonoverlap_nand3 wn=2u wp=1.5u
+xnt ddone clkt et tnand vdd vss nand3 wn=2u wp=1.5u
+xnd tdone clkb ed dnand vdd vss nand3 wn=2u wp=1.5u
 xtp tnand tphase vdd vss inv wn=1u wp=2u
 xtq tnand treset vdd vss inv wn=1.5u wp=3u
 xtr treset tresetb vdd vss inv wn=1.5u wp=3u

@@ -71,3 +71,14 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert set(printed) == {"gap_min_ps", "high_error_mv", "edge_max_ps", "skew_max_ps", "overlap_ps", "pulse_errors"}
     assert float(printed["high_error_mv"]) == pytest.approx(12, abs=0.1)
+
+
+def test_a_runt_voids_the_edge_figure_alone():
+    columns = loads(False)
+    time = columns["time"]
+    columns["ld"] = np.maximum(columns["ld"], np.interp(time, [7.5 * NS, 7.6 * NS, 7.7 * NS], [0, 0.6 * VT, 0], left=0, right=0))
+    found = outputs.measure(columns, VT, FOUT)
+    assert np.isnan(found["edge_max_ps"])
+    assert found["overlap_ps"] > 0
+    assert found["high_error_mv"] == pytest.approx(280, abs=0.5)   # the runt peaks at 0.42 V
+    assert found["skew_max_ps"] > 1000      # the runt has no complement edge near it

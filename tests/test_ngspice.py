@@ -1,0 +1,47 @@
+import pytest
+
+from anaphix import ngspice
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    for name in ("HEADER", "NETLIST"):
+        (tmp_path / name.lower()).write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_a_measure_out_of_the_run_names_its_line(folder):
+    deck = ngspice.deck("measure past the end", """
+v1 a 0 pulse 0 1 0.1n 10p 10p 0.2n 1n
+r1 a 0 1k
+.control
+tran 10p 2n
+meas tran late when v(a)=0.5 rise=5
+.endc""")
+    with pytest.raises(ngspice.SimulationError, match="measure"):
+        ngspice.run(deck, "late")
+
+
+def test_values_of_a_clean_run(folder):
+    deck = ngspice.deck("two rising edges", """
+v1 a 0 pulse 0 1 0.1n 10p 10p 0.49n 1n
+r1 a 0 1k
+.control
+tran 10p 2.5n
+meas tran first when v(a)=0.5 rise=1
+meas tran second when v(a)=0.5 rise=2
+let period = second - first
+print period
+.endc""")
+    log = ngspice.run(deck, "clean")
+    assert ngspice.values(log, ["period"])["period"] == pytest.approx(1e-9, rel=1e-3)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.values(log, ["frequency"])
+
+
+def test_a_missing_signoff_setting_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.deck("no header", "")
