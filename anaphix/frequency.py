@@ -57,7 +57,7 @@ def ring_period(code, guess, vdd, divider=False):
             found = ngspice.values(log, names)
             return (found["period"], found["q2period"]) if divider else found["period"]
         except ngspice.SimulationError as error:
-            if "measure" not in str(error) or attempt == TRIES - 1:
+            if "meas" not in str(error) or attempt == TRIES - 1:
                 raise
             stop = START + 2 * (stop - START)
     raise AssertionError("unreachable")

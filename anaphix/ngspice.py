@@ -5,8 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such command|unable to open|undefined parameter|could not find|measure.*failed|syntax error|"
+ERRORS = re.compile(r"^[ \t]*(error|fatal)\b(?![ \t]*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"no such command|unable to open|undefined parameter|could not find|meas.*failed|syntax error|"
                     r"non-increasing pwl",
                     re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.MULTILINE)
@@ -41,7 +41,8 @@ def run(text, name):
     (folder / f"{name}.log").write_text(log)
     found = ERRORS.search(log)
     if done.returncode != 0 or found:
-        reason = log[log.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
+        reason = log[log.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() if found else ""
+        reason = reason or f"exit code {done.returncode}"
         raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}")
     return log
 

@@ -109,4 +109,64 @@ Measured window cut by the end of the run
 CPU budget
 ----------
 
-CPU_TABLE
+The rates below are wall-clock seconds of single-threaded ngspice runs in a whole sign-off on 8 cores with every
+core busy, so they stand for CPU time. The circuit has 326 transistors in the ring, 166 in the divider, 354 in the
+non-overlap generator and 106 in the output stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Rate
+   * - Ring at one code, divider's first stage as load (frequency bench, tt)
+     - 2 to 16 ns a code, 426 ns a corner
+     - 1.2 to 1.6 s/ns, with 0.5 s of model loading a run
+   * - Whole circuit (chain bench)
+     - 28 ns at 350 MHz, 132 ns at 60 MHz
+     - 1.8 to 2.1 s/ns
+   * - Non-overlap generator and output stage (outputs bench)
+     - 13 ns at 350 MHz, 135 ns at 30 MHz
+     - 1.2 s/ns at 350 MHz, 0.15 s/ns at 30 MHz
+
+The longest single run is the chain at 60 MHz at slow or fast, about 5.4 minutes with its code search. The
+plan's budget, redone from these rates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes, plan
+     - CPU-minutes, measured
+   * - frequency
+     - 3 (64 codes each)
+     - 30
+     - 31
+   * - outputs
+     - 108 (66 level, 40 gap, 2 edge, the rest gap codes)
+     - 35
+     - 37
+   * - chain
+     - 12, of which 6 at 60 MHz
+     - 70
+     - 41
+   * - powerup
+     - 12
+     - (none)
+     - 10
+   * - planted fault
+     - 18 outputs runs
+     - (none)
+     - 6
+   * - logic, flow, output_stage
+     - not built yet
+     - 15
+     - (none)
+   * - total
+     -
+     - about 150
+     - about 135, so about 20 minutes on 8 cores
+
+The chain needs far less than the review feared, because it loads its codes while en is low and stops six output
+cycles after en. The outputs bench at 30 MHz is cheap, since nothing switches for most of each period.

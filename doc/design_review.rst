@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
-through it (headroom, range, start-up at the worst corner, the logic's sequences and the CPU time of the longest
-run) and reported only faults they could show. A second reading of the plan against the specification added the
-cases S1 to S4. The table keeps each finding, how the design answers it and what covers it. A run named here is
-part of ``signoff run signoff/anaphix.toml`` unless it says otherwise, and a case marked for a later milestone
-stands on the pending list (``signoff/pending``) until then.
+The plan went through a design review before any design work. Its findings (R1 to R13) come from concrete
+cases worked through the plan: headroom, range and start-up at the worst corner, the logic's sequences and the CPU
+time of the longest run. A second reading of the plan against the specification added the cases S1 to S4. The
+table keeps each finding, how the design answers it and what covers it. A run named here is part of
+``signoff run signoff/anaphix.toml`` unless it says otherwise, and a case left for a later milestone stands on the
+list of open items (``signoff/pending``) until then.
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,7 @@ r1 a 0 1k
 tran 10p 2n
 meas tran late when v(a)=0.5 rise=5
 .endc""")
-    with pytest.raises(ngspice.SimulationError, match="measure"):
+    with pytest.raises(ngspice.SimulationError, match="meas"):
         ngspice.run(deck, "late")
 
 
@@ -45,3 +45,22 @@ def test_a_missing_signoff_setting_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationError):
         ngspice.deck("no header", "")
+
+
+def test_a_failed_measure_is_named_and_retried_longer(folder, monkeypatch):
+    from anaphix import frequency
+
+    runs = []
+
+    def fake_run(text, name):
+        runs.append(text)
+        if len(runs) < 3:
+            raise ngspice.SimulationError(f"{name}: meas tran second when v(ring)=0.54 rise=2 failed!")
+        return "period = 1.25e-09\n"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    monkeypatch.setattr(frequency, "ring_deck", lambda code, stop, vdd, divider=False: f"stop {stop:.4g}")
+    assert frequency.ring_period(0, 1e-9, 1.08) == pytest.approx(1.25e-9)
+    stops = [float(text.split()[1]) for text in runs]
+    assert stops[1] - frequency.START == pytest.approx(2 * (stops[0] - frequency.START))
+    assert stops[2] - frequency.START == pytest.approx(4 * (stops[0] - frequency.START))

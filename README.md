@@ -21,7 +21,49 @@ vdd is absent, so no supply order and no first edge after en overstresses an oxi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off
+run that CI makes, `signoff run signoff/anaphix.toml`, and names its bench. The worst value over the row's
+corners and conditions is given. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, passives wcs) and fast
+(ff, 1.32 V, 0 C, passives bcs), and vt is 1.2 V where a row does not set it.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Ring, highest frequency, typical | 960 MHz or more | 1264 MHz | tt | frequency |
+| Ring, lowest frequency, typical | 320 MHz or less | 215 MHz | tt | frequency |
+| Ring, highest frequency, slow | 700 MHz or more | 789 MHz | slow | frequency |
+| Ring, lowest frequency, fast | 480 MHz or less | 315 MHz | fast | frequency |
+| Highest output frequency | 350 MHz or more | 394 MHz | slow | frequency |
+| Lowest output frequency | 30 MHz or less | 19.7 MHz | fast | frequency |
+| Largest step, 30 to 350 MHz | 20 % or less | 7.5 % | slow | frequency |
+| Codes that do not slow down | 0 | 0 | every corner | frequency |
+| Gap at 350 MHz, gap code 0, 10 % of vt, 40 mismatch samples | 60 ps or more | 243 ps | slow, 0 C, vt 0.7 V | outputs |
+| High level before each phase ends, vt 0.7 to 1.2 V | within 25 mV | 1.1 mV | slow, 30 MHz, vt 1.2 V | outputs |
+| Edge, 10 to 90 %, 350 MHz | 250 ps or less | 175 ps | slow, 85 C, vt 0.7 V | outputs |
+| Complement skew at 50 % | 40 ps or less | 12 ps | slow, 350 MHz, vt 0.7 V | outputs |
+| Core plus vt power, 350 MHz | 7 mW or less | 3.75 mW | tt, vt 1.2 V | chain |
+| Whole circuit, errors, typical | 0 | 0 | tt, 60 and 350 MHz | chain |
+| Whole circuit, errors, every corner | 0 | 0 | every corner, 60 and 350 MHz | chain |
+| Output cycles from en to settled | 4 or less | 1 | every corner | chain |
+| Overlap from power-up to settling | 0 ps | 0 ps | every corner | chain |
+| Model frequency against transistors | 5 % or less | not built | | frequency |
+| Period jitter at 350 MHz (stretch) | 2 ps rms or less | not built | | frequency |
+| Sequencer bench, reset test, flow | | not built | | logic, flow |
+
+The project's own rows, for the design review's runs:
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Overlap with vt up and vdd at 0, and vdd removed while running | 0 ps | 0 ps | every corner, 0 and 85 C | powerup |
+| Gate-source voltage of the output devices, every pg preset to vt | 1.45 V or less | 1.36 V | fast, 0 C, vt 1.2 V | powerup |
+| Gate-drain voltage of the output devices | 1.45 V or less | 1.39 V | slow, 0 C, vt 1.2 V | powerup |
+| Overlap at 350 MHz, gap codes 0 to 5 | 0 ps | 0 ps | every corner | outputs |
+| Periods without one pulse per phase, 350 MHz, gap codes 0 to 2 | 0 | 0 | every corner | outputs |
+| Divider at ring code 0 | 0 errors | 0 | every corner | frequency |
+
+The whole circuit at typical, 350 MHz and vt 1.2 V, from power-up through the park state and en (the main job,
+`make main`, schematic):
+
+![The four phases at the loads](doc/phases_350mhz_tt.png)
 
 ## Getting started
 
