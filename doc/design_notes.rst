@@ -106,6 +106,28 @@ Measured window cut by the end of the run
    vdd, so the run ends inside a phase or a gap, and the measurement leaves out an edge that the end of the run
    cuts short while it still moves its own way. An edge that turns back before 90 % still fails.
 
+Runs at the crossings
+---------------------
+
+These ran once outside CI, from scratch decks of each block alone, on the schematic. The output stage and the
+whole chain have not yet been run at the crossings, so the corners are not closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - ss, 1.08 V, 0 C
+     - ff, 1.08 V, 85 C
+   * - Ring, code 0 / code 63 / largest step
+     - 787 MHz / 135 MHz / 7.6 %
+     - not run
+   * - Divider, every tap's ratio
+     - exact at 1.5 GHz
+     - exact at 3.3 GHz
+   * - Non-overlap, gap code 0 at 350 MHz, 50 % crossings
+     - 397 ps
+     - 267 ps
+
 CPU budget
 ----------
 
@@ -129,7 +151,8 @@ non-overlap generator and 106 in the output stage.
      - 13 ns at 350 MHz, 135 ns at 30 MHz
      - 1.2 s/ns at 350 MHz, 0.15 s/ns at 30 MHz
 
-The longest single run is the chain at 60 MHz at slow or fast, about 5.4 minutes with its code search. The
+The longest run of a bench is the frequency bench at slow, 13 minutes for its 64 ring runs in one command. The
+longest single simulation is the whole circuit at 60 MHz at fast, 4.5 minutes, or 5.4 with its code search. The
 plan's budget, redone from these rates:
 
 .. list-table::
@@ -144,13 +167,13 @@ plan's budget, redone from these rates:
      - 30
      - 31
    * - outputs
-     - 108 (66 level, 40 gap, 2 edge, the rest gap codes)
+     - 126 (66 level and skew, 40 gap, 2 edge, 18 gap codes)
      - 35
-     - 37
+     - 49
    * - chain
      - 12, of which 6 at 60 MHz
      - 70
-     - 41
+     - 38
    * - powerup
      - 12
      - (none)
@@ -168,5 +191,6 @@ plan's budget, redone from these rates:
      - about 150
      - about 135, so about 20 minutes on 8 cores
 
-The chain needs far less than the review feared, because it loads its codes while en is low and stops six output
-cycles after en. The outputs bench at 30 MHz is cheap, since nothing switches for most of each period.
+A chain run at 60 MHz takes about 5 CPU-minutes, against the 10 to 14 that design review R9 estimated, because it
+loads its codes while en is low and stops six output cycles after en. The outputs bench at 30 MHz is cheap, since
+nothing switches for most of each period.
