@@ -189,8 +189,9 @@ plan's budget, redone from these rates:
    * - total
      -
      - about 150
-     - about 135, so about 20 minutes on 8 cores
+     - about 135
 
-A chain run at 60 MHz takes about 5 CPU-minutes, against the 10 to 14 that design review R9 estimated, because it
+A whole CI run (``bash .ci/run`` in a fresh clone) took 22 minutes on 8 cores and 167 CPU-minutes, which adds model
+loading, the post scripts and the tests to the runs above. A chain run at 60 MHz takes about 5 CPU-minutes, against the 10 to 14 that design review R9 estimated, because it
 loads its codes while en is low and stops six output cycles after en. The outputs bench at 30 MHz is cheap, since
 nothing switches for most of each period.

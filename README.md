@@ -77,7 +77,7 @@ make setup main    # whole circuit at typical, 350 MHz, vt 1.2 V: build/phases.p
 make setup test    # tests of the measurement code
 ```
 
-`make signoff` runs the whole sign-off (about 20 minutes on 8 cores), and `make frequency`, `make outputs` or
+`make signoff` runs the whole sign-off (about 22 minutes on 8 cores), and `make frequency`, `make outputs` or
 `make chain` one bench at the typical corner. `bash .ci/run` is what CI runs: the tests, the sign-off and the list
 of open items.
 
