@@ -192,6 +192,6 @@ plan's budget, redone from these rates:
      - about 135
 
 A whole CI run (``bash .ci/run`` in a fresh clone) took 22 minutes on 8 cores and 167 CPU-minutes, which adds model
-loading, the post scripts and the tests to the runs above. A chain run at 60 MHz takes about 5 CPU-minutes, against the 10 to 14 that design review R9 estimated, because it
-loads its codes while en is low and stops six output cycles after en. The outputs bench at 30 MHz is cheap, since
-nothing switches for most of each period.
+loading, the post scripts and the tests to the runs above. A chain run at 60 MHz takes about 5 CPU-minutes, against
+the 10 to 14 that design review R9 estimated, because it loads its codes while en is low and stops six output
+cycles after en. The outputs bench at 30 MHz is cheap, since nothing switches for most of each period.

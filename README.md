@@ -7,7 +7,8 @@ nanoelectrode sensor. It makes PhiT and PhiD, which never overlap, and their com
 
 The pull-up PMOS of every output has its gate AC-coupled through a cap_cmim and clamped at vt by a cross-coupled
 PMOS pair, so its overdrive is the same at any vt. A park state holds every coupled gate at vt while en is low or
-vdd is absent, so no supply order and no first edge after en overstresses an oxide or lets the phases overlap.
+vdd is absent. In the power-up runs below, no supply order and no first edge after en takes an oxide past 1.45 V
+or lets the phases overlap.
 
 ```
           en, sel1..sel15, trim1..trim3      div1..0             gap2..0
