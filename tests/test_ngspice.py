@@ -12,29 +12,28 @@ def folder(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_a_measure_out_of_the_run_names_its_line(folder):
-    deck = ngspice.deck("measure past the end", """
-v1 a 0 pulse 0 1 0.1n 10p 10p 0.2n 1n
+def pulse_deck(title, high, stop, measures):
+    """A 1 V pulse every 1 ns from 0.1 ns, high for high seconds, run to stop, with the given control lines."""
+    return ngspice.deck(title, f"""
+v1 a 0 pulse 0 1 0.1n 10p 10p {high} 1n
 r1 a 0 1k
 .control
-tran 10p 2n
-meas tran late when v(a)=0.5 rise=5
+tran 10p {stop}
+{measures}
 .endc""")
+
+
+def test_a_measure_out_of_the_run_names_its_line(folder):
+    deck = pulse_deck("measure past the end", "0.2n", "2n", "meas tran late when v(a)=0.5 rise=5")
     with pytest.raises(ngspice.SimulationError, match="meas"):
         ngspice.run(deck, "late")
 
 
 def test_values_of_a_clean_run(folder):
-    deck = ngspice.deck("two rising edges", """
-v1 a 0 pulse 0 1 0.1n 10p 10p 0.49n 1n
-r1 a 0 1k
-.control
-tran 10p 2.5n
-meas tran first when v(a)=0.5 rise=1
+    deck = pulse_deck("two rising edges", "0.49n", "2.5n", """meas tran first when v(a)=0.5 rise=1
 meas tran second when v(a)=0.5 rise=2
 let period = second - first
-print period
-.endc""")
+print period""")
     log = ngspice.run(deck, "clean")
     assert ngspice.values(log, ["period"])["period"] == pytest.approx(1e-9, rel=1e-3)
     with pytest.raises(ngspice.SimulationError):
