@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anaphix.toml
 
-.PHONY: all setup test main signoff frequency outputs chain clean
+.PHONY: all setup test main layout signoff frequency outputs chain clean
 
 all: test signoff
 
@@ -18,7 +18,11 @@ main:
 	signoff sim $(CONFIG) chain --corner tt --at fout=350e6 --at vt=1.2 --out build/main
 	$(PYTHON) -m anaphix.plot build/main build/phases.png
 
-signoff:
+# the drawn output stage, build/gds/output_stage.gds
+layout:
+	$(PYTHON) layout/output_stage.py build/gds/output_stage.gds
+
+signoff: layout
 	signoff run $(CONFIG)
 
 # one bench at the typical corner, while designing

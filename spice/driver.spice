@@ -7,7 +7,6 @@ xpre in early vdd vss inv wn=3u wp=6u
 
 * core node, held high while release is low; sized to swing the coupling capacitor in about 150 ps
 xcore early release cn vdd vss nand2 wn=14u wp=12u
-xwcore cn vss cparasitic c=10f
 
 * pull-down gate
 * The pull-down must take over just as the pull-up lets go. Earlier costs crowbar current, and later
@@ -20,5 +19,4 @@ xpullup drain pg vt vt sg13_lv_pmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.
 
 * 15 ohm damping: the finals alone come to about 27 ohm at fast, underdamped into the 31.6 ohm load
 xdamp drain out vss rppd w=22u l=1u b=0
-xwout out vss cparasitic c=10f
 .ends driver
