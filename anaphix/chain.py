@@ -52,7 +52,7 @@ def search(fout, ring_mhz_at):
     return code, ratio, at(code)
 
 
-def _ramp(start, stop, level):
+def ramp(start, stop, level):
     return f"pwl(0 0 {start:.4g} 0 {stop:.4g} {level})" if start > 0 else f"pwl(0 0 {stop:.4g} {level})"
 
 
@@ -61,14 +61,14 @@ def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
     levels = codes.ring_levels(code)
     levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
     levels |= dict(zip(("gap2", "gap1", "gap0"), codes.gap_bits(gap_code)))
-    controls = "\n".join(f"v{node} {node}_src 0 {_ramp(*VDD_RISE, level * vdd)}\nr{node} {node}_src {node} 100"
+    controls = "\n".join(f"v{node} {node}_src 0 {ramp(*VDD_RISE, level * vdd)}\nr{node} {node}_src {node} 100"
                          for node, level in levels.items())
     ports = " ".join([*(f"sel{k}" for k in range(1, 16)), "trim1 trim2 trim3 div0 div1 gap0 gap1 gap2"])
     loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l load_{name[1:]} 0.6\nc{name} load_{name[1:]} 0 1p"
                       for name in LOADS)
     body = f"""
-vvt vt 0 {_ramp(*VT_RISE, vt)}
-vvdd vdd 0 {_ramp(*VDD_RISE, vdd)}
+vvt vt 0 {ramp(*VT_RISE, vt)}
+vvdd vdd 0 {ramp(*VDD_RISE, vdd)}
 ven en_src 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 50e-12:.4g} {vdd})
 ren en_src en 100
 {controls}

@@ -92,6 +92,20 @@ def pulses(time, volts, low, high):
     return found
 
 
+def runts(time, volts, low, high):
+    """Excursions above low that fall back through low without reaching high. One still above low when the run
+    ends is left out."""
+    ups, downs = crossings(time, volts, low, "rise"), crossings(time, volts, low, "fall")
+    found = 0
+    for start in ups:
+        later = downs[downs > start]
+        if not later.size:
+            break
+        inside = (time >= start) & (time <= later[0])
+        found += int(not np.any(volts[inside] >= high))
+    return found
+
+
 def gaps(time, falling, rising, low, high, window):
     """For every pulse of rising that starts inside window, the time from the last fall of falling through low to
     that start. Where falling is still above low, the gap is negative: minus the time until it falls. A pulse with

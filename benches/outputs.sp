@@ -1,17 +1,20 @@
 * Anaphix outputs into the 1 nH, 0.6 ohm, 1 pF loads
-.param vt=1.2 fout=350e6 gap_code=0
+.param vt=1.2 fout=350e6 gap_code=0 ratio=2
 
 .param period={1/fout}
-.param enable=2n
-.param stop={enable + 4*period}
+* q2 runs at ratio/2 times the output frequency, as the divider gives it
+.param q2period={2*period/ratio}
+.param enable=1n
+.param firstclk={enable + 0.5n}
 * The measured window is the last two periods, so the run must not end on a phase edge. A phase edge
 * follows its clk edge by about 0.5 ns at typical, plus the gap where it rises, scaled from 0.7 at 1.32 V
-* to 1.45 at 1.08 V. The first clk edge is placed so that the run ends mid-phase for gap codes 0 to 3
-* and mid-gap for the longer ones.
-.param gapnominal={gap_code < 1 ? 250p : gap_code < 2 ? 350p : gap_code < 3 ? 500p : gap_code < 4 ? 700p : gap_code < 5 ? 1n : 1.4n}
+* to 1.45 at 1.08 V. The run ends mid-phase for gap codes 0 to 3 and 6 to 7, and mid-gap for 4 and 5.
+.param gapnominal={gap_code < 1 ? 250p : gap_code < 2 ? 350p : gap_code < 3 ? 500p : gap_code < 4 ? 700p : gap_code < 5 ? 1n : gap_code < 6 ? 1.4n : (gap_code - 4.5)*q2period}
 .param scale={exp(-3.1*(vdd - 1.2))}
-.param middle={scale*(0.5n + 0.65*gapnominal) + (gap_code < 4 ? period/4 : 0)}
-.param firstclk={enable + period - middle}
+.param middle={gap_code < 4 ? scale*(0.5n + 0.65*gapnominal) + period/4 : gap_code < 6 ? scale*(0.5n + 0.65*gapnominal) : scale*0.5n + gapnominal + period/4}
+.param stop={firstclk + 3*period + middle}
+* q2 leads clk by the divider's ripple, three toggle stages
+.param ripple={ratio > 2 ? scale*0.2n : 0}
 .csparam stop={stop}
 .csparam step={period/300}
 
@@ -22,8 +25,8 @@ venable enablesource 0 pwl(0 0 {enable} 0 {enable+50p} {vdd})
 renable enablesource en 100
 vclock clocksource 0 pulse(0 {vdd} {firstclk} 50p 50p {period/2-50p} {period})
 rclock clocksource clk 100
-* q2 is clk at divide-by-2
-rq2 clocksource q2 100
+vq2 q2source 0 pulse(0 {vdd} {firstclk - ripple} 50p 50p {q2period/2-50p} {q2period})
+rq2 q2source q2 100
 
 vgap0 gap0source 0 {vdd*(floor(gap_code) - 2*floor(gap_code/2))}
 rgap0 gap0source gap0 100
@@ -32,8 +35,9 @@ rgap1 gap1source gap1 100
 vgap2 gap2source 0 {vdd*(floor(gap_code/4) - 2*floor(gap_code/8))}
 rgap2 gap2source gap2 100
 
-xnov clk q2 en gap0 gap1 gap2 pt pd vdd 0 nonoverlap
-xout pt pd en phit phitb phid phidb vdd vt 0 output_stage
+xnov clk q2 en gap0 gap1 gap2 pt pd run vdd 0 nonoverlap
+xpark en run release pgfree park keepoff vdd vt 0 output_park
+xout pt pd release pgfree park keepoff phit phitb phid phidb vdd vt 0 output_stage
 
 lphit phit phitseries 1n
 rphit phitseries lt 0.6
@@ -48,7 +52,8 @@ lphidb phidb phidbseries 1n
 rphidb phidbseries ldb 0.6
 cphidb ldb 0 1p
 
-.option method=gear reltol=1e-4
+* gminsteps=0 goes straight to source stepping, several times faster here
+.option method=gear gminsteps=0
 .save v(lt) v(ltb) v(ld) v(ldb)
 
 * lt is also nutmeg's less-than operator, so the load nodes are quoted below

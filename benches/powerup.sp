@@ -34,8 +34,9 @@ rgap1 gap1source gap1 100
 vgap2 gap2source 0 {vdd*(floor(gap_code/4) - 2*floor(gap_code/8))}
 rgap2 gap2source gap2 100
 
-xnov clk q2 en gap0 gap1 gap2 pt pd vdd 0 nonoverlap
-xout pt pd en phit phitb phid phidb vdd vt 0 output_stage
+xnov clk q2 en gap0 gap1 gap2 pt pd run vdd 0 nonoverlap
+xpark en run release pgfree park keepoff vdd vt 0 output_park
+xout pt pd release pgfree park keepoff phit phitb phid phidb vdd vt 0 output_stage
 
 lphit phit phitseries 1n
 rphit phitseries lt 0.6
@@ -53,9 +54,10 @@ cphidb ldb 0 1p
 * every pg starts at vt with its core node at 0, the state left by leakage
 .ic v(xout.pgt)={vt} v(xout.pgtb)={vt} v(xout.pgd)={vt} v(xout.pgdb)={vt}
 
-.option method=gear reltol=1e-4
+* gminsteps=0 goes straight to source stepping, several times faster here
+.option method=gear gminsteps=0
 .save v(lt) v(ld) v(vt) v(phit) v(phitb) v(phid) v(phidb)
-+ v(xout.pgt) v(xout.pgtb) v(xout.pgd) v(xout.pgdb) v(xout.pgfree) v(xout.park) v(xout.keepoff)
++ v(xout.pgt) v(xout.pgtb) v(xout.pgd) v(xout.pgdb) v(pgfree) v(park) v(keepoff)
 + v(xout.xdrivert.drain) v(xout.xdrivertb.drain) v(xout.xdriverd.drain) v(xout.xdriverdb.drain)
 + v(xout.xdrivert.nd) v(xout.xdrivertb.nd) v(xout.xdriverd.nd) v(xout.xdriverdb.nd)
 
@@ -95,11 +97,11 @@ let next = abs(v(xout.xdriverd.nd))
 let gs = (next gt gs) * next + (next le gs) * gs
 let next = abs(v(xout.xdriverdb.nd))
 let gs = (next gt gs) * next + (next le gs) * gs
-let next = abs(v(xout.pgfree) - v(vt))
+let next = abs(v(pgfree) - v(vt))
 let gs = (next gt gs) * next + (next le gs) * gs
-let next = abs(v(xout.park))
+let next = abs(v(park))
 let gs = (next gt gs) * next + (next le gs) * gs
-let next = abs(v(xout.keepoff) - v(vt))
+let next = abs(v(keepoff) - v(vt))
 let gs = (next gt gs) * next + (next le gs) * gs
 meas tran vgs_max_v max gs
 
@@ -123,21 +125,21 @@ let next = abs(v(xout.pgt) - v(xout.pgtb))
 let gd = (next gt gd) * next + (next le gd) * gd
 let next = abs(v(xout.pgd) - v(xout.pgdb))
 let gd = (next gt gd) * next + (next le gd) * gd
-let next = abs(v(xout.pgfree) - v(xout.pgt))
+let next = abs(v(pgfree) - v(xout.pgt))
 let gd = (next gt gd) * next + (next le gd) * gd
-let next = abs(v(xout.pgfree) - v(xout.pgtb))
+let next = abs(v(pgfree) - v(xout.pgtb))
 let gd = (next gt gd) * next + (next le gd) * gd
-let next = abs(v(xout.pgfree) - v(xout.pgd))
+let next = abs(v(pgfree) - v(xout.pgd))
 let gd = (next gt gd) * next + (next le gd) * gd
-let next = abs(v(xout.pgfree) - v(xout.pgdb))
+let next = abs(v(pgfree) - v(xout.pgdb))
 let gd = (next gt gd) * next + (next le gd) * gd
-let next = abs(v(xout.park) - v(phit))
+let next = abs(v(park) - v(phit))
 let gd = (next gt gd) * next + (next le gd) * gd
-let next = abs(v(xout.park) - v(phid))
+let next = abs(v(park) - v(phid))
 let gd = (next gt gd) * next + (next le gd) * gd
-let next = abs(v(xout.keepoff) - v(phitb))
+let next = abs(v(keepoff) - v(phitb))
 let gd = (next gt gd) * next + (next le gd) * gd
-let next = abs(v(xout.keepoff) - v(phidb))
+let next = abs(v(keepoff) - v(phidb))
 let gd = (next gt gd) * next + (next le gd) * gd
 meas tran vgd_max_v max gd
 .endc

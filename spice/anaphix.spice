@@ -4,11 +4,12 @@
 .subckt anaphix en sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + trim1 trim2 trim3 div0 div1 gap0 gap1 gap2 phit phitb phid phidb q16 vdd vt vss
 
-xring en sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
+xring run sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + trim1 trim2 trim3 ring vdd vss ring_oscillator
-xdivider ring en div0 div1 q2 q4 q8 q16 clk vdd vss divider
-xnonoverlap clk q2 en gap0 gap1 gap2 pt pd vdd vss nonoverlap
-xoutput pt pd en phit phitb phid phidb vdd vt vss output_stage
+xdivider ring run div0 div1 q2 q4 q8 q16 clk vdd vss divider
+xnonoverlap clk q2 en gap0 gap1 gap2 pt pd run vdd vss nonoverlap
+xpark en run release pgfree park keepoff vdd vt vss output_park
+xoutput pt pd release pgfree park keepoff phit phitb phid phidb vdd vt vss output_stage
 
 * wires between the blocks, about 20 um of metal each
 xwring ring vss cparasitic c=3f
@@ -16,4 +17,5 @@ xwclk clk vss cparasitic c=3f
 xwq2 q2 vss cparasitic c=3f
 xwpt pt vss cparasitic c=4f
 xwpd pd vss cparasitic c=4f
+xwrun run vss cparasitic c=5f
 .ends anaphix

@@ -47,6 +47,16 @@ xnb m1 b m2 vss nfet w={wn}
 xnc m2 c vss vss nfet w={wn}
 .ends nand3
 
+* a on the output side of the stack
+.subckt nor3 a b c y vdd vss wn=0.5u wp=1.5u
+xpc m2 c vdd vdd pfet w={wp}
+xpb m1 b m2 vdd pfet w={wp}
+xpa y a m1 vdd pfet w={wp}
+xna y a vss vss nfet w={wn}
+xnb y b vss vss nfet w={wn}
+xnc y c vss vss nfet w={wn}
+.ends nor3
+
 * static latch, transparent while e is high; wno and wpo size the output inverter
 * The feedback devices are minimum, they only hold the level.
 .subckt latch d e eb q qb vdd vss wn=0.72u wp=1u wno=0.5u wpo=1u

@@ -52,9 +52,9 @@ xnr q phase vss vss nfet w=0.36u
 
 * One delay path: done rises a gap after the phase ends and falls as soon as
 * the phase starts. The gap code is latched while the phase is active (every
-* tap blocks then) or while en is low.
-.subckt nonoverlap_path fast phase phaseb q2 gap0 gap1 gap2 enb done vdd vss
-xshut phase enb shut vdd vss nor2 wn=0.36u wp=1u
+* tap blocks then) or while the generator is idle.
+.subckt nonoverlap_path fast phase phaseb q2 gap0 gap1 gap2 idle done vdd vss
+xshut phase idle shut vdd vss nor2 wn=0.36u wp=1u
 xopen shut open vdd vss inv wn=0.36u wp=0.72u
 xg0 gap0 open shut sel0 sel0b vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
 xg1 gap1 open shut sel1 sel1b vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
@@ -107,29 +107,40 @@ xo47 quad47 picked sel2 sel2b vdd vss tgate wn=1.2u wp=1.8u
 xdone tap0 picked done vdd vss nor2 wn=0.72u wp=3u
 .ends nonoverlap_path
 
-.subckt nonoverlap clk q2 en gap0 gap1 gap2 pt pd vdd vss
-xenb en enb vdd vss inv wn=0.5u wp=1u
-
+.subckt nonoverlap clk q2 en gap0 gap1 gap2 pt pd run vdd vss
 * clock phases, the pass gate matches the inverter delay
-* 1 um, for one NAND input and three latches each
+* 1 um, for one NAND input and four latches each
 xckb clk clkb vdd vss inv wn=1u wp=2u
 xckt clk clkt vdd vss vdd vss tgate wn=1u wp=2u
 
-* en retiming: eT rises in the clk low time after the first rising clk edge
-xe1 en clkb clkt enb e1 vdd vss nonoverlap_rlatch
-xe2 e1 clkt clkb enb e2 vdd vss nonoverlap_rlatch
-xe3 e2 clkb clkt enb et vdd vss nonoverlap_rlatch
+* start and stop
+* run holds the ring and the divider going after en falls until the phase in
+* progress has ended, so a falling en never cuts a phase. When idle every latch
+* below is cleared, and at power-up idle rises with vdd because its inputs start
+* low, so the generator always comes up idle.
+xidle en et dgo idle vdd vss nor3 wn=0.5u wp=1.5u
+xrun idle run vdd vss inv wn=2u wp=4u
 
-* pd is allowed once the first pt has started
-xsr1 enb edb ed vdd vss nor2 wn=0.36u wp=1u
-xsr2 treset ed edb vdd vss nor2 wn=0.36u wp=1u
+* en retiming: et rises in the clk low time after the first rising clk edge,
+* and falls in the first clk low time with en low
+xe1 en clkb clkt idle e1 vdd vss nonoverlap_rlatch
+xe2 e1 clkt clkb idle e2 vdd vss nonoverlap_rlatch
+xe3gate e2 en e3b vdd vss nand2 wn=0.36u wp=0.5u
+xe3in e3b e3 vdd vss inv wn=0.36u wp=0.5u
+xe3 e3 clkb clkt idle et vdd vss nonoverlap_rlatch
+
+* PhiD is allowed in a clk low time only after a clk high time with et and en
+* high, so the first phase is PhiT and a falling en drops the PhiD after it
+xdgogate et en dgob vdd vss nand2 wn=0.36u wp=0.5u
+xdgoin dgob dgoin vdd vss inv wn=0.36u wp=0.5u
+xdgo dgoin clkt clkb idle dgo vdd vss nonoverlap_rlatch
 
 * cross-coupled core
 * Each NAND feeds three inverters: the fast tap that starts the other path, the
 * reset lines (about 20 fF) and the driver, so the shortest gap sees only the
 * tap load.
 xnt ddone clkt et tnand vdd vss nand3 wn=2u wp=1.5u
-xnd tdone clkb ed dnand vdd vss nand3 wn=2u wp=1.5u
+xnd tdone clkb dgo dnand vdd vss nand3 wn=2u wp=1.5u
 xtp tnand tphase vdd vss inv wn=1u wp=2u
 xtq tnand treset vdd vss inv wn=1.5u wp=3u
 xtr treset tresetb vdd vss inv wn=1.5u wp=3u
@@ -138,8 +149,8 @@ xdp dnand dphase vdd vss inv wn=1u wp=2u
 xdq dnand dreset vdd vss inv wn=1.5u wp=3u
 xdr dreset dresetb vdd vss inv wn=1.5u wp=3u
 xdo dnand dout vdd vss inv wn=1u wp=2u
-xtpath tphase treset tresetb q2 gap0 gap1 gap2 enb tdone vdd vss nonoverlap_path
-xdpath dphase dreset dresetb q2 gap0 gap1 gap2 enb ddone vdd vss nonoverlap_path
+xtpath tphase treset tresetb q2 gap0 gap1 gap2 idle tdone vdd vss nonoverlap_path
+xdpath dphase dreset dresetb q2 gap0 gap1 gap2 idle ddone vdd vss nonoverlap_path
 * reset lines and done nets run along the chains
 xw1 treset vss cparasitic c=3f
 xw2 tresetb vss cparasitic c=3f

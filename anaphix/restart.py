@@ -1,0 +1,161 @@
+"""Restart bench: the whole circuit at 350 MHz with en falling at four moments of a period and rising again."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import chain, codes, frequency, ngspice, waveform
+
+EN_RISE = chain.EN_RISE
+RUNNING = 3              # output periods from each en rise to its fall, before the moment's offset
+MOMENTS = 4              # en falls at 0, 1/4, 1/2 and 3/4 of a period past that
+OFF = 20e-9              # en low time
+TAIL = 3                 # periods after the last rise
+START_SPREAD = 0.1       # first PhiT after each en rise against the first start, in periods
+LOADS = chain.LOADS
+
+
+def schedule(fout):
+    """(rise, fall) of en for each moment, and the last rise, with fall None."""
+    period, moments, rise = 1 / fout, [], EN_RISE
+    for moment in range(MOMENTS):
+        fall = rise + (RUNNING + moment / MOMENTS) * period
+        moments.append((rise, fall))
+        rise = fall + OFF
+    return moments + [(rise, None)]
+
+
+def enable_source(moments, vdd, edge=50e-12):
+    points = [(0.0, 0.0)]
+    for rise, fall in moments:
+        points += [(rise, 0.0), (rise + edge, vdd)]
+        if fall is not None:
+            points += [(fall, vdd), (fall + edge, 0.0)]
+    return "pwl(" + " ".join(f"{moment:.6g} {level:.4g}" for moment, level in points) + ")"
+
+
+def restart_deck(code, ratio, gap_code, fout, vt, vdd, top):
+    moments = schedule(fout)
+    stop = moments[-1][0] + TAIL / fout
+    levels = codes.ring_levels(code)
+    levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
+    levels |= dict(zip(("gap2", "gap1", "gap0"), codes.gap_bits(gap_code)))
+    controls = "\n".join(f"v{node} {node}_src 0 {chain.ramp(*chain.VDD_RISE, level * vdd)}\nr{node} {node}_src {node} 100"
+                         for node, level in levels.items())
+    ports = " ".join([*(f"sel{k}" for k in range(1, 16)), "trim1 trim2 trim3 div0 div1 gap0 gap1 gap2"])
+    loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l load_{name[1:]} 0.6\nc{name} load_{name[1:]} 0 1p"
+                      for name in LOADS)
+    saved = " ".join(f"v(load_{name[1:]})" for name in LOADS)
+    # The 100 ps cap on the step only acts while en is low and nothing moves.
+    body = f"""
+vvt vt 0 {chain.ramp(*chain.VT_RISE, vt)}
+vvdd vdd 0 {chain.ramp(*chain.VDD_RISE, vdd)}
+ven en_src 0 {enable_source(moments, vdd)}
+ren en_src en 100
+{controls}
+xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
+cq16 q16 0 20f
+{loads}
+.option gminsteps=0
+.control
+save {saved}
+tran 10p {stop:.6g} 0 100p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata restart.txt {saved}
+.endc
+"""
+    return ngspice.deck(f"whole circuit at {fout / 1e6:g} MHz, en falling at {MOMENTS} moments", body, [top])
+
+
+def runts(time, columns, vt):
+    """Excursions of any output from its resting level past 10 % of vt that turn back before 90 %."""
+    found = 0
+    for name in LOADS:
+        volts = columns[name] if name in ("lt", "ld") else vt - columns[name]
+        found += waveform.runts(time, volts, 0.1 * vt, 0.9 * vt)
+    return found
+
+
+def overlap(time, columns, vt, start):
+    """Time in s after start during which PhiT and PhiD are both above 10 % of vt, plus the time during which
+    PhiTB and PhiDB are both below half of vt."""
+    window = (start, math.inf)
+    true = waveform.overlap(time, columns["lt"], columns["ld"], 0.1 * vt, window)
+    complements = waveform.overlap(time, vt - columns["ltb"], vt - columns["ldb"], 0.5 * vt, window)
+    return true + complements
+
+
+def park_time(time, columns, vt, fall, rise):
+    """From en falling to the moment after which both complements stay above 90 % of vt until en rises again,
+    nan if they are not both there before it."""
+    inside = (time >= fall) & (time <= rise)
+    low = np.minimum(columns["ltb"], columns["ldb"])[inside] < 0.9 * vt
+    if not inside.any() or low[-1]:
+        return math.nan
+    last_low = np.flatnonzero(low)
+    return float(time[inside][last_low[-1] + 1] - fall) if last_low.size else 0.0
+
+
+def start_faults(time, columns, vt, fout, moments):
+    """Faults of every start: level and gap faults from each start's first PhiT to en falling, and a first PhiT
+    that comes a tenth of a period later or earlier than after the first start. A stale state left by a stop
+    would move it by half a ring period or more."""
+    faults, delays = 0, []
+    starts = [pulse.start for pulse in waveform.pulses(time, columns["lt"], 0.1 * vt, 0.5 * vt)]
+    for rise, fall in moments:
+        end = fall if fall is not None else time[-1]
+        mine = [start for start in starts if rise < start < end]
+        if not mine:
+            faults += 1
+            continue
+        delays.append(mine[0] - rise)
+        faults += chain.cycle_faults(time, columns, vt, (mine[0], end))
+    faults += sum(abs(delay - delays[0]) > START_SPREAD / fout for delay in delays)
+    return faults
+
+
+def measure(columns, vt, fout):
+    columns = chain.short_names(columns)
+    time = columns["time"]
+    moments = schedule(fout)
+    parked = [park_time(time, columns, vt, fall, next_rise)
+              for (_, fall), (next_rise, _) in zip(moments, moments[1:])]
+    return {
+        "overlap_ps": overlap(time, columns, vt, moments[0][0]) * 1e12,
+        "runts": runts(time, columns, vt),
+        "park_ns": max(parked) * 1e9 if all(map(math.isfinite, parked)) else math.nan,
+        "start_faults": start_faults(time, columns, vt, fout, moments),
+    }
+
+
+def main():
+    vdd, vt, fout = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VT", "FOUT"))
+    top = Path.cwd() / "spice" / "anaphix.spice"
+    if not top.is_file():
+        raise ngspice.SimulationError(f"{top} is missing")
+
+    def ring_mhz_at(code):
+        return 1e-6 / frequency.ring_period(code, frequency.FIRST_GUESS * (1 + code / 12), vdd)
+
+    code, ratio, ring_mhz = chain.search(fout, ring_mhz_at)
+    print(f"ring_code = {code}\nratio = {ratio}\nsearch_ring_mhz = {ring_mhz:.6g}")
+
+    ngspice.run(restart_deck(code, ratio, 0, fout, vt, vdd, top), "restart")
+    _, _, folder = ngspice.signoff_files()
+    columns = waveform.read(folder / "restart.txt")
+    for name, value in measure(columns, vt, fout).items():
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = none")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, waveform.MeasurementError, KeyError, ValueError) as error:
+        print(f"restart: {error!r}", file=sys.stderr)
+        sys.exit(1)
