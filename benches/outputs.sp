@@ -17,6 +17,8 @@
 .param ripple={ratio > 2 ? scale*0.2n : 0}
 .csparam stop={stop}
 .csparam step={period/300}
+* a 2 ps larger gap and a 0.3 ps larger skew than a step of a third of this, at slow and 350 MHz
+.csparam largest={period/100}
 
 vsupply vdd 0 {vdd}
 vrail vt 0 {vt}
@@ -58,7 +60,7 @@ cphidb ldb 0 1p
 
 * lt is also nutmeg's less-than operator, so the load nodes are quoted below
 .control
-tran $&step $&stop
+tran $&step $&stop 0 $&largest
 set wr_singlescale
 set wr_vecnames
 wrdata outputs.txt v("lt") v("ltb") v("ld") v("ldb")
