@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anaphix.toml
 
-.PHONY: all setup test main layout signoff frequency outputs chain clean
+.PHONY: all setup test main layout signoff frequency outputs chain restart powerup clean
 
 all: test signoff
 
@@ -14,7 +14,7 @@ test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # whole circuit at the typical corner, 350 MHz, vt 1.2 V, and a PNG of the four phases
-main:
+main: layout
 	signoff sim $(CONFIG) chain --corner tt --at fout=350e6 --at vt=1.2 --out build/main
 	$(PYTHON) -m anaphix.plot build/main build/phases.png
 
@@ -24,9 +24,10 @@ layout:
 
 signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/output_stage.toml
 
 # one bench at the typical corner, while designing
-frequency outputs chain:
+frequency outputs chain restart powerup:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
 
 clean:

@@ -3,7 +3,8 @@ Design review
 
 The plan went through a design review before any design work. Its findings (R1 to R13) come from concrete
 cases worked through the plan: headroom, range and start-up at the worst corner, the logic's sequences and the CPU
-time of the longest run. A second reading of the plan against the specification added the cases S1 to S4. The
+time of the longest run. A second reading of the plan against the specification added the cases S1 to S4, and a
+review of the first transistor-level cut added R14 to R18. The
 table keeps each finding, how the design answers it and what covers it. A run named here is part of
 ``signoff run signoff/anaphix.toml`` unless it says otherwise, and a case left for a later milestone stands on the
 list of open items (``signoff/pending``) until then.
@@ -131,3 +132,40 @@ list of open items (``signoff/pending``) until then.
      - The running registers' reset is released in the port domain, they have a write path while q16 is
        stopped, and en rises only after the decoded codes have settled.
      - Logic bench with q16 stopped while en is low (third milestone, pending).
+   * - R14
+     - A clean-clone CI run of the first cut took 376 CPU-minutes on 8 cores, so a 2-core machine would need
+       about 190 minutes against CI's 120. The frequency bench at slow was one serial command of 41 minutes.
+     - serious
+     - The ring's period is taken over one lap from en, with a 10 ps time-step cap and its codes spread over
+       worker processes. Operating points skip gmin stepping. The chain uses the smallest divide ratio that
+       puts the ring in range and a shorter code search. The outputs bench starts its clock soon after en and
+       caps its step at a hundredth of a period.
+     - The clean-clone ``time bash .ci/run``, scaled by the reference deck's time on the same machine, with the
+       table per bench (design notes, CPU budget).
+   * - R15
+     - In the park state only 1 um keepers pull PhiTB and PhiDB up, so after vdd rises or en falls all four
+       outputs sit low for tens of ns and every switch that a complement drives is on in both phases.
+     - serious
+     - Complement park pull-ups of 24 um on vt (four 6 um fingers), driven by the park control.
+     - Rows park_after_vdd (``chain``, every corner, vt 0.7 and 1.2 V) and park_after_en (``restart``), 5 ns or
+       less.
+   * - R16
+     - No bench lowered en while running. A run of the first cut showed a PhiD starting as en fell: the
+       stage's release cut its pull-up while the complement's pull-down followed pd, so PhiDB fell with no PhiD.
+     - serious
+     - A synchronous stop. The non-overlap generator's run signal keeps the ring and the divider going after en
+       falls until the phase in progress has ended, and no new phase starts. The park control holds the stage
+       released until run has fallen and the last edges have settled.
+     - ``restart`` at 350 MHz, every corner, en falling at four moments of a period and rising 20 ns later
+       (rows restart_overlap, restart_runts, park_after_en, restart_starts).
+   * - R17
+     - Gap code 7, and the long taps at 30 MHz, were never simulated.
+     - minor
+     - None needed. The outputs bench gained a divide ratio, so q2 runs at the rate that the divider gives.
+     - ``outputs`` at 30 MHz, /16, gap codes 6 and 7, every corner (rows long_gap_overlap, long_gap_pulses).
+   * - R18
+     - At slow, 60 MHz, gap code 6, the first PhiT after en lasts about 9 ns against 4 ns for the rest.
+     - minor
+     - None. The first PhiT is not preceded by a PhiD, so it starts at its clk edge rather than a gap later and
+       lasts the whole clk high time. This follows from retiming en to clk inside the generator.
+     - Explained in the design notes, with the figures of a chain run.
