@@ -27,13 +27,13 @@ xclampdb pgdb pgd vt vt sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.3
 
 * park devices
 * 8 um pg park: pg follows vt as vt ramps, and holds as the core nodes rise with vdd
-xparkt pgt pgfree vt vt sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xparktb pgtb pgfree vt vt sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xparkd pgd pgfree vt vt sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xparkdb pgdb pgfree vt vt sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xparkt pgt pgfree vt vt sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xparktb pgtb pgfree vt vt sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xparkd pgd pgfree vt vt sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xparkdb pgdb pgfree vt vt sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 4 um pull-downs hold PhiT and PhiD against leakage only
-xlowt phit park vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlowd phid park vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlowt phit park vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlowd phid park vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * complement park pull-ups, 1 pF to 90 % of vt in about 3 ns at slow and vt 0.7 V
 * Fingers of 6 um: a single 24 um finger was three times slower in transient.
 xkeeptb phitb keepoff vt vt sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
