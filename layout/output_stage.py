@@ -52,7 +52,7 @@ DEVICES = {
     "pullup": ("pmos", {"w": "80u", "l": "0.13u", "ng": "20"}),
     "pulldown": ("nmos", {"w": "25u", "l": "0.13u", "ng": "10"}),
     "pgpark": ("pmos", {"w": "8u", "l": "0.13u", "ng": "2"}),
-    "keep": ("pmos", {"w": "24u", "l": "0.13u", "ng": "6"}),
+    "keep": ("pmos", {"w": "24u", "l": "0.13u", "ng": "4"}),
     "low": ("nmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
     "clamp": ("pmos", {"w": "16u", "l": "0.13u", "ng": "4"}),
     "pre_n": ("nmos", {"w": "3u", "l": "0.13u", "ng": "2"}),
@@ -428,13 +428,15 @@ def park_devices(cell, devices, middle):
     low.gate([0, 1], N_Y - 0.33, reach=[middle - INNER - 26.6])
     stack(cell, middle - INNER - 26.6, PARK_Y, 1, 4)
 
-    keep = Mos(cell, devices["keep"], 6, 4.0, middle + INNER + 24.0, V_Y)
-    keep.strap(evens(keep), V_Y + 0.05, V_Y + 1.7, (keep.x, VT_RAIL[1], keep.right, V_Y + 1.75))
-    keep.strap(odds(keep), V_Y + 2.25, V_Y + 3.75, (keep.x, V_Y + 2.2, keep.right, V_Y + 3.8))
-    cuts(cell, 2, middle + INNER + 24.2, V_Y + 2.2, middle + INNER + 25.2, V_Y + 3.8)
-    reach = middle + INNER + 28.8
-    keep.gate(range(6), V_Y + 4.33, reach=[reach])
-    wire(cell, "metal1", [(reach, V_Y + 4.33), (reach, KEEPOFF_Y)], 0.26)
+    # 6 um fingers as in the schematic, so its well rises above the vt row
+    keep = Mos(cell, devices["keep"], 4, 6.0, middle + INNER + 24.0, V_Y)
+    box(cell, "nwell", keep.x - 0.31, V_Y, keep.right + 0.31, V_Y + 6.8)
+    keep.strap(evens(keep), V_Y + 0.05, V_Y + 2.7, (keep.x, VT_RAIL[1], keep.right, V_Y + 2.75))
+    keep.strap(odds(keep), V_Y + 3.25, V_Y + 5.75, (keep.x, V_Y + 3.2, keep.right, V_Y + 5.8))
+    cuts(cell, 2, middle + INNER + 24.2, V_Y + 3.2, middle + INNER + 25.2, V_Y + 5.8)
+    reach = middle + INNER + 28.3
+    keep.gate(range(4), V_Y + 6.33, reach=[reach])
+    wire(cell, "metal1", [(reach, V_Y + 6.33), (reach, KEEPOFF_Y)], 0.26)
     stack(cell, reach, KEEPOFF_Y, 1, 4)
 
 
