@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anaphix.toml
 
-.PHONY: all setup test main layout signoff frequency outputs chain clean
+.PHONY: all setup test main layout picture signoff frequency outputs chain clean
 
 all: test signoff
 
@@ -21,6 +21,10 @@ main:
 # the drawn output stage, build/gds/output_stage.gds
 layout:
 	$(PYTHON) layout/output_stage.py build/gds/output_stage.gds
+
+# the picture in doc/
+picture: layout
+	$(PYTHON) layout/picture.py build/gds/output_stage.gds doc/output_stage_layout.png 1200
 
 signoff: layout
 	signoff run $(CONFIG)
