@@ -13,13 +13,21 @@
 .param stop={first + 3*period + (period/2 - gap)/2 + 0.4n}
 .csparam stop={stop}
 .csparam step={period/300}
+.csparam largest={period/100}
 
 vsupply vdd 0 {vdd}
 vrail vt 0 {vt}
 
-venable enablesource 0 pwl(0 0 {enable} 0 {enable+50p} {vdd})
-renable enablesource en 100
-rrun enablesource run 100
+* the park control's outputs in the order that it releases the stage on en, with its typical delays:
+* PhiT and PhiD let go, the pg park lets go, the core nodes follow, then the complement park pull-ups
+vpark parksource 0 pwl(0 {vt} {enable} {vt} {enable+100p} 0)
+rpark parksource park 1k
+vpgfree pgfreesource 0 pwl(0 0 {enable+0.2n} 0 {enable+0.3n} {vt})
+rpgfree pgfreesource pgfree 200
+vrelease releasesource 0 pwl(0 0 {enable+0.6n} 0 {enable+0.7n} {vdd})
+rrelease releasesource release 200
+vkeepoff keepoffsource 0 pwl(0 0 {enable+1n} 0 {enable+1.1n} {vt})
+rkeepoff keepoffsource keepoff 500
 
 * pt and pd as the non-overlap generator's 4/8 um phase inverters give them
 * At typical that inverter's 50 % delay grows by 567 ohm (falling) and 558 ohm (rising) times the load between
@@ -29,7 +37,6 @@ rpt ptsource pt 550
 vpd pdsource 0 pulse(0 {vdd} {first + period/2} {edge} {edge} {width} {period})
 rpd pdsource pd 550
 
-xpark en run release pgfree park keepoff vdd vt 0 output_park
 xout pt pd release pgfree park keepoff phit phitb phid phidb vdd vt 0 output_stage
 
 lphit phit phitseries 1n
@@ -45,12 +52,13 @@ lphidb phidb phidbseries 1n
 rphidb phidbseries ldb 0.6
 cphidb ldb 0 1p
 
-.option method=gear reltol=1e-4
+* gminsteps=0 goes straight to source stepping, several times faster here
+.option method=gear gminsteps=0
 .save v(lt) v(ltb) v(ld) v(ldb)
 
 * lt is also nutmeg's less-than operator, so the load nodes are quoted below
 .control
-tran $&step $&stop
+tran $&step $&stop 0 $&largest
 set wr_singlescale
 set wr_vecnames
 wrdata outputs.txt v("lt") v("ltb") v("ld") v("ldb")
