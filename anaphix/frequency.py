@@ -2,25 +2,52 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from . import codes, ngspice
 
 START = 100e-12          # en rises here
-STEP = "5p"              # print step, which also bounds the time step: 20p read 1.3 % slow
+FIRST_STEP = 5e-12       # largest time step at code 0, before its period is known
+# At the other codes the largest time step is the code 0 period over STEPS_PER_PERIOD. Against 2 ps, that reads
+# every period about 0.15 % long at code 0 and 0.08 % at code 63, at every corner.
+STEPS_PER_PERIOD = 110
 FIRST_GUESS = 1.0e-9     # code 0 period guess, before anything is measured
+SPAN_GUESS = 6.5         # code 63 period over code 0 period, before code 63 is measured
+LEAD = 0.3e-9            # from en to the first falling edge of ring, with room
+MARGIN = 1.05            # a run lasts this many estimated periods after the lead
 TRIES = 3                # longer runs for a code whose edges were not all seen
 LOW_BAND, HIGH_BAND = 30.0, 350.0
 
 
-def ring_deck(code, stop, vdd, divider=False):
-    """The ring at one code, loaded by the divider's first stage, from en to stop. With divider, the period of
-    that stage's output is measured too."""
+def _cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+WORKERS = min(4, _cores())
+
+
+def period_measures(half, divider=False):
+    """Control lines that print period, from the first to the second falling crossing of ring, and with divider
+    q2period, from the first to the second rising crossing of tap2."""
+    lines = [f"meas tran first when v(ring)={half} fall=1",
+             f"meas tran second when v(ring)={half} fall=2",
+             "let period = second - first",
+             "print period"]
+    if divider:
+        lines += [f"meas tran q2first when v(tap2)={half} rise=1",
+                  f"meas tran q2second when v(tap2)={half} rise=2",
+                  "let q2period = q2second - q2first",
+                  "print q2period"]
+    return "\n".join(lines)
+
+
+def ring_deck(code, stop, vdd, divider=False, step=FIRST_STEP):
+    """The ring at one code, loaded by the divider's first stage, from en to stop with time steps of at most step.
+    With divider, the period of that stage's output is measured too."""
     levels = codes.ring_levels(code)
-    half = f"{vdd / 2:.4g}"
-    q2 = f"""meas tran q2first when v(tap2)={half} rise=1
-meas tran q2second when v(tap2)={half} rise=2
-let q2period = q2second - q2first
-print q2period""" if divider else ""
     body = f"""
 vdd vdd 0 {{vdd}}
 ven en_src 0 pulse 0 {{vdd}} {START} 50p 50p 1 2
@@ -32,28 +59,28 @@ xenb en enb vdd 0 inv wn=1u wp=2u
 xfirst ring enb out2 vdd 0 divider_toggle wn=0.6u wp=0.9u
 xtap out2 tap2 vdd 0 inv wn=0.6u wp=1.2u
 xwire tap2 0 cparasitic c=2f
+* Source stepping finds the same operating point in far fewer iterations than gmin stepping (302 against 1736
+* at code 63, fast).
+.option gminsteps=0
 .control
 save v(ring) v(tap2)
-tran {STEP} {stop:.4g}
-meas tran first when v(ring)={half} rise=1
-meas tran second when v(ring)={half} rise=2
-let period = second - first
-print period
-{q2}
+tran {step:.4g} {stop:.4g}
+{period_measures(f"{vdd / 2:.4g}", divider)}
 .endc
 """
     return ngspice.deck(f"ring oscillator at code {code}", body)
 
 
-def ring_period(code, guess, vdd, divider=False):
-    """Period from the first to the second rising edge after en, and with divider the period of the first
-    divider stage the same way. The first lap after en already has the steady period, because every node
-    starts from a rail. A run too short for the edges is repeated longer."""
-    stop = START + 0.3e-9 + (3.5 if divider else 1.8) * guess
+def ring_period(code, guess, vdd, divider=False, step=FIRST_STEP):
+    """Period from the first to the second falling edge of ring, and with divider the period of the first divider
+    stage from its first to its second rising edge. The first lap after en already has the steady period, because
+    every node starts from a rail. guess is the expected ring period, and a run too short for the edges is
+    repeated longer."""
+    stop = START + LEAD + (3.5 if divider else MARGIN) * guess
     names = ["period", "q2period"] if divider else ["period"]
     for attempt in range(TRIES):
         try:
-            log = ngspice.run(ring_deck(code, stop, vdd, divider), f"ring_code{code:02d}")
+            log = ngspice.run(ring_deck(code, stop, vdd, divider, step), f"ring_code{code:02d}")
             found = ngspice.values(log, names)
             return (found["period"], found["q2period"]) if divider else found["period"]
         except ngspice.SimulationError as error:
@@ -61,6 +88,32 @@ def ring_period(code, guess, vdd, divider=False):
                 raise
             stop = START + 2 * (stop - START)
     raise AssertionError("unreachable")
+
+
+def time_step(known):
+    """Largest time step for a ring run, from the code 0 period where known holds it. The period error grows with
+    the square of the step over the gate delay, and the code 0 period follows the gate delay at every corner."""
+    first = codes.CODES[0]
+    return known[first] / STEPS_PER_PERIOD if first in known else FIRST_STEP
+
+
+def estimate(code, known):
+    """Expected period of code from the measured periods in known (by code): linear between the nearest codes on
+    either side, else scaled from the nearest one as if the period grew by SPAN_GUESS over the code range."""
+    if code in known:
+        return known[code]
+    below = [other for other in known if other < code]
+    above = [other for other in known if other > code]
+    if below and above:
+        low, high = max(below), min(above)
+        return known[low] + (known[high] - known[low]) * (code - low) / (high - low)
+
+    def growth(other):
+        return 1 + (SPAN_GUESS - 1) * other / codes.CODES[-1]
+
+    nearest = max(below) if below else min(above) if above else None
+    base = known[nearest] / growth(nearest) if nearest is not None else FIRST_GUESS
+    return base * growth(code)
 
 
 def largest_step(outputs, low=LOW_BAND, high=HIGH_BAND):
@@ -93,18 +146,25 @@ def divider_errors(ring, q2):
     return int(not abs(q2 / ring - 2) <= 0.02)
 
 
-def sweep(vdd):
-    """Ring frequency in MHz at every code, fastest code first, and the divider's errors at code 0."""
-    found, guess, errors = [], FIRST_GUESS, 0
-    for code in codes.CODES:
-        if code == 0:
-            period, q2 = ring_period(code, guess, vdd, divider=True)
-            errors = divider_errors(period, q2)
-        else:
-            period = ring_period(code, guess, vdd)
-        found.append(1e-6 / period)
-        guess = period * 1.3
-    return found, errors
+def sweep(vdd, workers=WORKERS):
+    """Ring frequency in MHz at every code, fastest code first, and the divider's errors at code 0.
+    Codes 0 and 63 run first, then the others in parallel, each as long as an estimate between those two."""
+    first, last = codes.CODES[0], codes.CODES[-1]
+    periods = {}
+    periods[first], q2 = ring_period(first, FIRST_GUESS, vdd, divider=True)
+    errors = divider_errors(periods[first], q2)
+    step = time_step(periods)
+    periods[last] = ring_period(last, estimate(last, periods), vdd, step=step)
+
+    # longest runs first, so no worker is left with one at the end
+    rest = sorted((code for code in codes.CODES if code not in periods), key=lambda code: (-estimate(code, periods), code))
+    guesses = {code: estimate(code, periods) for code in rest}
+    pool = ThreadPoolExecutor(max(1, workers))
+    try:
+        periods |= dict(zip(rest, pool.map(lambda code: ring_period(code, guesses[code], vdd, step=step), rest)))
+    finally:
+        pool.shutdown(cancel_futures=True)
+    return [1e-6 / periods[code] for code in codes.CODES], errors
 
 
 def main():

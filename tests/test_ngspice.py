@@ -58,8 +58,44 @@ def test_a_failed_measure_is_named_and_retried_longer(folder, monkeypatch):
         return "period = 1.25e-09\n"
 
     monkeypatch.setattr(ngspice, "run", fake_run)
-    monkeypatch.setattr(frequency, "ring_deck", lambda code, stop, vdd, divider=False: f"stop {stop:.4g}")
+    monkeypatch.setattr(frequency, "ring_deck", lambda code, stop, vdd, divider=False, step=None: f"stop {stop:.4g}")
     assert frequency.ring_period(0, 1e-9, 1.08) == pytest.approx(1.25e-9)
     stops = [float(text.split()[1]) for text in runs]
     assert stops[1] - frequency.START == pytest.approx(2 * (stops[0] - frequency.START))
     assert stops[2] - frequency.START == pytest.approx(4 * (stops[0] - frequency.START))
+
+
+RING = "pwl(0 1 0.29n 1 0.31n 0 0.79n 0 0.81n 1 1.29n 1 1.31n 0 1.99n 0 2.01n 1 2.49n 1 2.51n 0)"
+TAP2 = "pwl(0 0 0.49n 0 0.51n 1 1.19n 1 1.21n 0 2.49n 0 2.51n 1 2.99n 1 3.01n 0)"
+
+
+def ring_measure_deck(stop, divider):
+    """ring falls through 0.5 V at 0.3, 1.3 and 2.5 ns and rises at 0.8 and 2.0 ns; tap2 rises at 0.5 and 2.5 ns
+    and falls at 1.2 and 3.0 ns."""
+    from anaphix import frequency
+
+    return ngspice.deck("ring period measures", f"""
+vring ring 0 {RING}
+rring ring 0 1k
+vtap tap2 0 {TAP2}
+rtap tap2 0 1k
+.control
+tran 10p {stop}
+{frequency.period_measures("0.5", divider)}
+.endc""")
+
+
+def test_ring_period_is_taken_between_falling_edges(folder):
+    log = ngspice.run(ring_measure_deck("3.5n", divider=True), "measures")
+    found = ngspice.values(log, ["period", "q2period"])
+    assert found["period"] == pytest.approx(1.0e-9, rel=1e-4)
+    assert found["q2period"] == pytest.approx(2.0e-9, rel=1e-4)
+    log = ngspice.run(ring_measure_deck("1.5n", divider=False), "ring_only")
+    assert ngspice.values(log, ["period"])["period"] == pytest.approx(1.0e-9, rel=1e-4)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.values(log, ["q2period"])
+
+
+def test_a_run_that_stops_before_the_second_fall_fails(folder):
+    with pytest.raises(ngspice.SimulationError, match="meas"):
+        ngspice.run(ring_measure_deck("1.2n", divider=False), "short")
