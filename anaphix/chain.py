@@ -23,15 +23,18 @@ SAVED = ("ring", "clk", *TAPS, *LOADS)
 
 
 def choose_ratio(fout, fastest, slowest):
-    """The largest divide ratio whose ring frequency lies in the ring's range, else the nearest end."""
+    """The smallest divide ratio whose ring frequency lies in the ring's range, else the nearest end."""
     inside = [ratio for ratio in codes.RATIOS if slowest <= fout * ratio <= fastest]
     if inside:
-        return inside[-1]
+        return inside[0]
     return codes.RATIOS[0] if fout * codes.RATIOS[0] > fastest else codes.RATIOS[-1]
 
 
 def search(fout, ring_mhz_at):
-    """Ring code and ratio for fout, bisecting the monotonic code table. ring_mhz_at(code) simulates one code."""
+    """Ring code and ratio for fout on the monotonic code table, the code being the one whose ring frequency is
+    nearest the target. ring_mhz_at(code) simulates one code. The period is close to linear in the code, so after
+    codes 0 and 63 each run takes the secant of the period through the last two runs, kept inside the codes that
+    are still open."""
     known = {}
 
     def at(code):
@@ -39,17 +42,40 @@ def search(fout, ring_mhz_at):
             known[code] = ring_mhz_at(code)
         return known[code]
 
-    ratio = choose_ratio(fout / 1e6, at(0), at(63))
+    low, high = codes.CODES[0], codes.CODES[-1]
+    ratio = choose_ratio(fout / 1e6, at(low), at(high))
     target = fout / 1e6 * ratio
-    low, high = 0, 63
+    if at(low) <= target:
+        return low, ratio, at(low)
+    if at(high) >= target:
+        return high, ratio, at(high)
+
+    recent = [low, high]
     while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) >= target:
-            low = middle
+        before, last = recent[-2:]
+        slope = (1 / at(last) - 1 / at(before)) / (last - before)
+        guess = last + (1 / target - 1 / at(last)) / slope if slope > 0 else (low + high) / 2
+        code = min(max(round(guess), low + 1), high - 1)
+        recent.append(code)
+        if at(code) >= target:
+            low = code
         else:
-            high = middle
+            high = code
     code = min((low, high), key=lambda code: abs(math.log(at(code) / target)))
     return code, ratio, at(code)
+
+
+def ring_runs(vdd):
+    """ring_mhz_at for search: a ring run for each code, whose length and time step come from the codes run
+    before it."""
+    periods = {}
+
+    def ring_mhz_at(code):
+        guess, step = frequency.estimate(code, periods), frequency.time_step(periods)
+        periods[code] = frequency.ring_period(code, guess, vdd, step=step)
+        return 1e-6 / periods[code]
+
+    return ring_mhz_at
 
 
 def ramp(start, stop, level):
@@ -165,10 +191,7 @@ def main():
     if not top.is_file():
         raise ngspice.SimulationError(f"{top} is missing")
 
-    def ring_mhz_at(code):
-        return 1e-6 / frequency.ring_period(code, frequency.FIRST_GUESS * (1 + code / 12), vdd)
-
-    code, ratio, ring_mhz = search(fout, ring_mhz_at)
+    code, ratio, ring_mhz = search(fout, ring_runs(vdd))
     gap_code = 6 if fout < LONG_GAP_BELOW else 0
     print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nsearch_ring_mhz = {ring_mhz:.6g}")
 

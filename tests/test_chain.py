@@ -9,31 +9,97 @@ from synthetic import pulse_train, timebase, toggling
 NS = 1e-9
 VDD = 1.2
 VT = 0.7
+EN = chain.EN_RISE
 
 
-@pytest.mark.parametrize("fout, ratio", [(350, 2), (60, 16), (30, 16), (200, 4), (500, 2), (10, 16)])
+@pytest.mark.parametrize("fout, ratio", [(350, 2), (60, 4), (30, 8), (200, 2), (100, 4), (500, 2), (700, 2), (10, 16)])
 def test_choose_ratio(fout, ratio):
     assert chain.choose_ratio(fout, 1150, 240) == ratio
 
 
-def test_choose_ratio_prefers_the_largest_that_fits():
-    assert chain.choose_ratio(60, 730, 150) == 8
-    assert chain.choose_ratio(350, 1660, 350) == 4
+def test_choose_ratio_prefers_the_smallest_that_fits():
+    assert chain.choose_ratio(60, 730, 150) == 4
+    assert chain.choose_ratio(100, 1660, 350) == 4
+    assert chain.choose_ratio(350, 1660, 350) == 2
 
 
-def test_search_bisects_a_monotonic_table():
-    table = [1150 / 1.025 ** code for code in range(64)]
+def nearest(table, target):
+    return min(range(64), key=lambda code: abs(math.log(table[code] / target)))
+
+
+def counted(table):
     asked = []
 
     def ring(code):
         asked.append(code)
         return table[code]
 
-    code, ratio, ring_mhz = chain.search(60e6, ring)
-    assert ratio == 16
-    assert code == min(range(64), key=lambda c: abs(math.log(table[c] / 960)))
+    return ring, asked
+
+
+TABLES = {
+    "geometric": [1150 / 1.025 ** code for code in range(64)],
+    "linear period": [1e3 / (0.87 + 0.09 * code) for code in range(64)],
+    "uneven": [1e3 / (0.87 + 0.09 * code + (0.3 if code >= 32 else 0) + 0.02 * (code % 4)) for code in range(64)],
+}
+
+
+@pytest.mark.parametrize("shape", TABLES)
+@pytest.mark.parametrize("fout", [30e6, 45e6, 60e6, 72e6, 100e6, 150e6, 210e6, 350e6, 415e6])
+def test_search_finds_the_nearest_code(shape, fout):
+    table = TABLES[shape]
+    ring, asked = counted(table)
+    code, ratio, ring_mhz = chain.search(fout, ring)
+    assert ratio == chain.choose_ratio(fout / 1e6, table[0], table[63])
+    assert code == nearest(table, fout / 1e6 * ratio)
     assert ring_mhz == table[code]
-    assert len(asked) <= 9
+    assert len(asked) == len(set(asked))
+
+
+def test_search_of_a_near_linear_period_takes_few_runs():
+    table = TABLES["linear period"]
+    for fout in (30e6, 60e6, 100e6, 150e6, 350e6):
+        ring, asked = counted(table)
+        chain.search(fout, ring)
+        assert asked[:2] == [0, 63]
+        assert len(asked) <= 4
+
+
+def test_search_of_a_geometric_table_takes_few_runs():
+    ring, asked = counted(TABLES["geometric"])
+    chain.search(60e6, ring)
+    assert len(asked) <= 6
+
+
+@pytest.mark.parametrize("fout, code", [(700e6, 0), (580e6, 0), (5e6, 63)])
+def test_search_outside_the_range_takes_the_nearest_end(fout, code):
+    ring, asked = counted(TABLES["geometric"])
+    assert chain.search(fout, ring)[0] == code
+    assert sorted(asked) == [0, 63]
+
+
+def test_search_of_a_missing_run_fails():
+    def ring(code):
+        raise chain.ngspice.SimulationError(f"ring_code{code:02d}: meas tran second failed")
+
+    with pytest.raises(chain.ngspice.SimulationError):
+        chain.search(60e6, ring)
+
+
+def test_ring_runs_take_their_length_and_step_from_earlier_runs(monkeypatch):
+    periods = {0: 1.1e-9, 63: 6.6e-9, 30: 3.7e-9}
+    calls = []
+
+    def ring_period(code, guess, vdd, divider=False, step=None):
+        calls.append((code, guess, step))
+        return periods[code]
+
+    monkeypatch.setattr(chain.frequency, "ring_period", ring_period)
+    ring = chain.ring_runs(1.08)
+    assert [ring(code) for code in (0, 63, 30)] == pytest.approx([1e-6 / periods[code] for code in (0, 63, 30)])
+    assert calls[0] == (0, chain.frequency.FIRST_GUESS, chain.frequency.FIRST_STEP)
+    assert calls[1] == (63, pytest.approx(1.1e-9 * chain.frequency.SPAN_GUESS), pytest.approx(10e-12))
+    assert calls[2] == (30, pytest.approx(1.1e-9 + 5.5e-9 * 30 / 63), pytest.approx(10e-12))
 
 
 def ring_and_taps(wrong=None):
