@@ -11,12 +11,13 @@ from . import codes, frequency, ngspice, waveform
 
 VT_RISE = (0.0, 1e-9)            # vt comes up first
 VDD_RISE = (1.5e-9, 2.5e-9)      # then vdd, with en low: parked
-EN_RISE = 5e-9
+EN_RISE = 8e-9
 CYCLES = 6
 CHECKED = 2                      # last cycles that the error count judges
 LEVEL_ERROR = 25e-3              # V, the specification's high-level limit, used for lows too
 FREQUENCY_ERROR = 0.10           # half the specification's 20 % step
 LONG_GAP_BELOW = 100e6           # the low range uses a long gap tap
+PARKED = 0.9                     # share of vt that the complement loads hold while parked
 TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 LOADS = ("lt", "ltb", "ld", "ldb")
 SAVED = ("ring", "clk", *TAPS, *LOADS)
@@ -102,13 +103,15 @@ xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
 * the logic that q16 will clock
 cq16 q16 0 20f
 {loads}
+* The time step stays capped at 10 ps, because with a 100 ps cap the output read 2 % slow and the power 5 % low
+* (slow corner, 350 MHz).
 .control
-save {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
+save {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) v(vdd) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
 tran 10p {stop:.4g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata chain.txt {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
+wrdata chain.txt {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) v(vdd) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
 .endc
 """
     return ngspice.deck(f"whole circuit at {fout / 1e6:g} MHz, ring code {code}, /{ratio}, gap code {gap_code}", body, [top])
@@ -152,11 +155,29 @@ def cycle_faults(time, columns, vt, window):
     return faults
 
 
+def parked_from(time, loads, level, until):
+    """The moment after which every waveform in loads stays above level up to until, or nan where one of them is
+    not above level at until."""
+    moment = time[0]
+    for volts in loads:
+        if not np.interp(until, time, volts) > level:
+            return math.nan
+        rises = waveform.crossings(time, volts, level, "rise")
+        rises = rises[rises < until]
+        if rises.size:
+            moment = max(moment, rises[-1])
+    return moment
+
+
 def measure(columns, vt, vdd, fout):
     columns = short_names(columns)
     time = columns["time"]
     end = time[-1]
     found = {}
+
+    powered = waveform.crossings(time, columns["vdd"], 0.9 * vdd, "rise")
+    parked = parked_from(time, [columns["ltb"], columns["ldb"]], PARKED * vt, EN_RISE)
+    found["park_ns"] = (parked - powered[0]) * 1e9 if powered.size else math.nan
 
     starts = [pulse.start for pulse in waveform.pulses(time, columns["lt"], 0.1 * vt, 0.5 * vt) if pulse.start > EN_RISE]
     bounds = list(zip(starts, starts[1:] + [end]))

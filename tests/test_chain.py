@@ -103,9 +103,9 @@ def test_ring_runs_take_their_length_and_step_from_earlier_runs(monkeypatch):
 
 
 def ring_and_taps(wrong=None):
-    """A 1 GHz ring from 5.5 ns and taps that toggle 30 ps after every ratio/2-th rising edge."""
-    time = timebase(59 * NS)
-    rises = [5.5 * NS + k * NS for k in range(54)]
+    """A 1 GHz ring from 0.5 ns after en and taps that toggle 30 ps after every ratio/2-th rising edge."""
+    time = timebase(EN + 54 * NS)
+    rises = [EN + 0.5 * NS + k * NS for k in range(54)]
     ring = toggling(time, sorted(rises + [rise + 0.5 * NS for rise in rises]), VDD)
     columns = {"time": time, "ring": ring}
     for name, ratio in chain.TAPS.items():
@@ -116,34 +116,42 @@ def ring_and_taps(wrong=None):
 
 def test_taps_of_a_good_divider():
     time, columns = ring_and_taps()
-    assert chain.tap_errors(time, columns, VDD, chain.EN_RISE) == 0
+    assert chain.tap_errors(time, columns, VDD, EN) == 0
 
 
 @pytest.mark.parametrize("wrong", ["q2", "q16"])
 def test_a_tap_with_the_wrong_ratio_is_an_error(wrong):
     time, columns = ring_and_taps(wrong)
-    assert chain.tap_errors(time, columns, VDD, chain.EN_RISE) > 0
+    assert chain.tap_errors(time, columns, VDD, EN) > 0
 
 
 def test_a_stopped_tap_is_an_error():
     time, columns = ring_and_taps()
     columns["q8"] = np.zeros_like(time)
-    assert chain.tap_errors(time, columns, VDD, chain.EN_RISE) == 1
+    assert chain.tap_errors(time, columns, VDD, EN) == 1
 
 
-def whole_run(first_high=VT, overlap=False):
-    """Taps as above and outputs at 250 MHz (4 ns): lt from 7 ns, ld 2 ns later, 1.6 ns flat tops; 1 mA from vdd and
-    2 mA from vt."""
+def powered(time, start, stop):
+    """0 before start, 1 after stop, linear in between."""
+    return np.clip((time - start) / (stop - start), 0, 1)
+
+
+def whole_run(first_high=VT, overlap=False, parked=(3.0 * NS, 3.4 * NS)):
+    """Taps as above, vdd from 1.5 to 2.5 ns, and outputs at 250 MHz (4 ns): lt from 2 ns after en, ld 2 ns later,
+    1.6 ns flat tops; the complement loads come up in 200 ps from the moments in parked; 1 mA from vdd and 2 mA
+    from vt."""
     time, columns = ring_and_taps()
-    starts = [7 * NS + k * 4 * NS for k in range(13)]
+    starts = [EN + 2 * NS + k * 4 * NS for k in range(13)]
     lt = pulse_train(time, starts, 1.6 * NS, VT)
     ld = pulse_train(time, [start + 2 * NS for start in starts], 1.6 * NS, VT)
-    ld = np.where(time < 11.5 * NS, ld * first_high / VT, ld)
+    ld = np.where(time < EN + 6.5 * NS, ld * first_high / VT, ld)
     if overlap:
-        ld = np.maximum(ld, pulse_train(time, [8.55 * NS], 0.1 * NS, VT))
+        ld = np.maximum(ld, pulse_train(time, [EN + 3.55 * NS], 0.1 * NS, VT))
+    ltb = (VT - lt) * powered(time, parked[0], parked[0] + 0.2 * NS)
+    ldb = (VT - ld) * powered(time, parked[1], parked[1] + 0.2 * NS)
     named = {f"xdut.{name}": values for name, values in columns.items() if name != "time"}
-    return {"time": time, **named, "load_t": lt, "load_tb": VT - lt, "load_d": ld, "load_db": VT - ld,
-            "i(vvdd)": np.full_like(time, -1e-3), "i(vvt)": np.full_like(time, -2e-3)}
+    return {"time": time, **named, "vdd": VDD * powered(time, 1.5 * NS, 2.5 * NS), "load_t": lt, "load_tb": ltb,
+            "load_d": ld, "load_db": ldb, "i(vvdd)": np.full_like(time, -1e-3), "i(vvt)": np.full_like(time, -2e-3)}
 
 
 def test_measure_a_clean_run():
@@ -163,10 +171,42 @@ def test_a_low_first_pulse_delays_settling():
 
 def test_a_startup_overlap_is_measured():
     found = chain.measure(whole_run(overlap=True), VT, VDD, 250e6)
-    # the bump on ld is above 70 mV from 8.56 ns, and lt falls through 70 mV at 8.79 ns
+    # the bump on ld is above 70 mV from 0.01 ns after it starts, and lt falls through 70 mV at 0.24 ns
     assert found["startup_overlap_ps"] == pytest.approx(230, abs=0.5)
 
 
 def test_a_wrong_frequency_is_an_error():
     found = chain.measure(whole_run(), VT, VDD, 350e6)
     assert found["errors"] >= 1
+
+
+@pytest.mark.parametrize("parked", [(3.0 * NS, 3.4 * NS), (3.4 * NS, 3.0 * NS)])
+def test_park_is_timed_from_vdd_to_the_later_load(parked):
+    # vdd passes 90 % at 2.4 ns, and the later load passes 90 % of vt 180 ps after it starts at 3.4 ns
+    found = chain.measure(whole_run(parked=parked), VT, VDD, 250e6)
+    assert found["park_ns"] == pytest.approx(3.58 - 2.4, abs=1e-3)
+
+
+def test_a_dip_before_en_restarts_the_park_time():
+    columns = whole_run()
+    time = columns["time"]
+    columns["load_tb"] = columns["load_tb"] - np.interp(time, [6 * NS, 6.1 * NS, 6.2 * NS], [0, 0.2, 0], left=0, right=0)
+    # the dip is back above 0.63 V at 6.2 - 0.07 * 0.1 / 0.2 ns
+    assert chain.measure(columns, VT, VDD, 250e6)["park_ns"] == pytest.approx(6.165 - 2.4, abs=1e-3)
+
+
+def test_a_load_that_is_not_parked_at_en_has_no_park_time():
+    columns = whole_run(parked=(3.0 * NS, EN + 0.1 * NS))
+    assert math.isnan(chain.measure(columns, VT, VDD, 250e6)["park_ns"])
+    columns = whole_run()
+    columns["load_db"] = np.where(columns["time"] < EN + 1 * NS, 0.6, columns["load_db"])
+    assert math.isnan(chain.measure(columns, VT, VDD, 250e6)["park_ns"])
+
+
+def test_park_without_vdd_fails():
+    columns = whole_run()
+    columns["vdd"] = np.zeros_like(columns["time"])
+    assert math.isnan(chain.measure(columns, VT, VDD, 250e6)["park_ns"])
+    del columns["vdd"]
+    with pytest.raises(KeyError):
+        chain.measure(columns, VT, VDD, 250e6)
