@@ -17,25 +17,35 @@ CHECKED = 2                      # last cycles that the error count judges
 LEVEL_ERROR = 25e-3              # V, the specification's high-level limit, used for lows too
 FREQUENCY_ERROR = 0.10           # half the specification's 20 % step
 LONG_GAP_BELOW = 100e6           # the low range uses a long gap tap
+LONG_GAP = 6                     # two ring periods, timed by q2
 PARKED = 0.9                     # share of vt that the complement loads hold while parked
 TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 LOADS = ("lt", "ltb", "ld", "ldb")
 SAVED = ("ring", "clk", *TAPS, *LOADS)
 
 
-def choose_ratio(fout, fastest, slowest):
-    """The smallest divide ratio whose ring frequency lies in the ring's range, else the nearest end."""
-    inside = [ratio for ratio in codes.RATIOS if slowest <= fout * ratio <= fastest]
+def smallest_ratio(gap_code):
+    """The smallest divide ratio at which gap_code is legal, that is a gap of at most a quarter of the output
+    period. The long gap codes 6 and 7 last 2 and 4 ring periods. The short taps are taken as legal from /2, which
+    holds for code 0."""
+    return max(codes.RATIOS[0], 4 * {6: 2, 7: 4}.get(gap_code, 0))
+
+
+def choose_ratio(fout, fastest, slowest, smallest=codes.RATIOS[0]):
+    """The smallest divide ratio from smallest on whose ring frequency lies in the ring's range, else the nearest
+    end."""
+    allowed = [ratio for ratio in codes.RATIOS if ratio >= smallest]
+    inside = [ratio for ratio in allowed if slowest <= fout * ratio <= fastest]
     if inside:
         return inside[0]
-    return codes.RATIOS[0] if fout * codes.RATIOS[0] > fastest else codes.RATIOS[-1]
+    return allowed[0] if fout * allowed[0] > fastest else allowed[-1]
 
 
-def search(fout, ring_mhz_at):
-    """Ring code and ratio for fout on the monotonic code table, the code being the one whose ring frequency is
-    nearest the target. ring_mhz_at(code) simulates one code. The period is close to linear in the code, so after
-    codes 0 and 63 each run takes the secant of the period through the last two runs, kept inside the codes that
-    are still open."""
+def search(fout, ring_mhz_at, smallest=codes.RATIOS[0]):
+    """Ring code and ratio for fout on the monotonic code table, the ratio at least smallest and the code the one
+    whose ring frequency is nearest the target. ring_mhz_at(code) simulates one code. The period is close to
+    linear in the code, so after codes 0 and 63 each run takes the secant of the period through the last two runs,
+    kept inside the codes that are still open."""
     known = {}
 
     def at(code):
@@ -44,7 +54,7 @@ def search(fout, ring_mhz_at):
         return known[code]
 
     low, high = codes.CODES[0], codes.CODES[-1]
-    ratio = choose_ratio(fout / 1e6, at(low), at(high))
+    ratio = choose_ratio(fout / 1e6, at(low), at(high), smallest)
     target = fout / 1e6 * ratio
     if at(low) <= target:
         return low, ratio, at(low)
@@ -212,8 +222,8 @@ def main():
     if not top.is_file():
         raise ngspice.SimulationError(f"{top} is missing")
 
-    code, ratio, ring_mhz = search(fout, ring_runs(vdd))
-    gap_code = 6 if fout < LONG_GAP_BELOW else 0
+    gap_code = LONG_GAP if fout < LONG_GAP_BELOW else 0
+    code, ratio, ring_mhz = search(fout, ring_runs(vdd), smallest_ratio(gap_code))
     print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nsearch_ring_mhz = {ring_mhz:.6g}")
 
     ngspice.run(chain_deck(code, ratio, gap_code, fout, vt, vdd, top), "chain")

@@ -23,6 +23,24 @@ def test_choose_ratio_prefers_the_smallest_that_fits():
     assert chain.choose_ratio(350, 1660, 350) == 2
 
 
+@pytest.mark.parametrize("fout, smallest, ratio", [(60, 8, 8), (30, 8, 8), (200, 8, 8), (200, 16, 16), (10, 8, 16),
+                                                   (100, 8, 8), (350, 4, 4), (120, 16, 16)])
+def test_choose_ratio_from_the_smallest_allowed(fout, smallest, ratio):
+    assert chain.choose_ratio(fout, 1150, 240, smallest) == ratio
+
+
+@pytest.mark.parametrize("gap_code, ratio", [(0, 2), (2, 2), (6, 8), (7, 16)])
+def test_smallest_ratio_of_a_gap_code(gap_code, ratio):
+    assert chain.smallest_ratio(gap_code) == ratio
+
+
+def test_search_keeps_the_long_gap_legal():
+    ring, asked = counted(TABLES["linear period"])
+    code, ratio, ring_mhz = chain.search(60e6, ring, chain.smallest_ratio(chain.LONG_GAP))
+    assert ratio == 8
+    assert code == nearest(TABLES["linear period"], 480)
+
+
 def nearest(table, target):
     return min(range(64), key=lambda code: abs(math.log(table[code] / target)))
 
