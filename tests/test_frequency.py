@@ -110,12 +110,12 @@ def test_sweep_runs_the_ends_first_and_keeps_the_code_order(monkeypatch, workers
     assert ring_mhz == pytest.approx([1e-6 / period for period in PERIODS])
     assert errors == 0
     assert calls[0] == (0, frequency.FIRST_GUESS, True, frequency.FIRST_STEP)
-    assert calls[1] == (63, pytest.approx(PERIODS[0] * frequency.SPAN_GUESS), False, pytest.approx(PERIODS[0] / 110))
+    assert calls[1] == (63, pytest.approx(PERIODS[0] * frequency.SPAN_GUESS), False, pytest.approx(PERIODS[0] / frequency.STEPS_PER_PERIOD))
     assert sorted(code for code, _, _, _ in calls) == list(range(64))
     for code, guess, divider, step in calls[2:]:
         assert not divider
         assert guess == pytest.approx(PERIODS[0] + (PERIODS[63] - PERIODS[0]) * code / 63)
-        assert step == pytest.approx(PERIODS[0] / 110)
+        assert step == pytest.approx(PERIODS[0] / frequency.STEPS_PER_PERIOD)
 
 
 @pytest.mark.parametrize("q2_ratio, errors", [(2.0, 0), (1.0, 1), (4.0, 1)])

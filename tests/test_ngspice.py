@@ -1,6 +1,6 @@
 import pytest
 
-from anaphix import ngspice
+from anaphix import frequency, ngspice
 
 
 @pytest.fixture
@@ -47,8 +47,6 @@ def test_a_missing_signoff_setting_fails(monkeypatch):
 
 
 def test_a_failed_measure_is_named_and_retried_longer(folder, monkeypatch):
-    from anaphix import frequency
-
     runs = []
 
     def fake_run(text, name):
@@ -72,8 +70,6 @@ TAP2 = "pwl(0 0 0.49n 0 0.51n 1 1.19n 1 1.21n 0 2.49n 0 2.51n 1 2.99n 1 3.01n 0)
 def ring_measure_deck(stop, divider):
     """ring falls through 0.5 V at 0.3, 1.3 and 2.5 ns and rises at 0.8 and 2.0 ns; tap2 rises at 0.5 and 2.5 ns
     and falls at 1.2 and 3.0 ns."""
-    from anaphix import frequency
-
     return ngspice.deck("ring period measures", f"""
 vring ring 0 {RING}
 rring ring 0 1k
