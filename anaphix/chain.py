@@ -11,27 +11,41 @@ from . import codes, frequency, ngspice, waveform
 
 VT_RISE = (0.0, 1e-9)            # vt comes up first
 VDD_RISE = (1.5e-9, 2.5e-9)      # then vdd, with en low: parked
-EN_RISE = 5e-9
+EN_RISE = 8e-9
 CYCLES = 6
 CHECKED = 2                      # last cycles that the error count judges
 LEVEL_ERROR = 25e-3              # V, the specification's high-level limit, used for lows too
 FREQUENCY_ERROR = 0.10           # half the specification's 20 % step
 LONG_GAP_BELOW = 100e6           # the low range uses a long gap tap
+LONG_GAP = 6                     # two ring periods, timed by q2
+PARKED = 0.9                     # share of vt that the complement loads hold while parked
 TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 LOADS = ("lt", "ltb", "ld", "ldb")
 SAVED = ("ring", "clk", *TAPS, *LOADS)
 
 
-def choose_ratio(fout, fastest, slowest):
-    """The largest divide ratio whose ring frequency lies in the ring's range, else the nearest end."""
-    inside = [ratio for ratio in codes.RATIOS if slowest <= fout * ratio <= fastest]
+def smallest_ratio(gap_code):
+    """The smallest divide ratio at which gap_code is legal, that is a gap of at most a quarter of the output
+    period. The long gap codes 6 and 7 last 2 and 4 ring periods. The short taps are taken as legal from /2, which
+    holds for code 0."""
+    return max(codes.RATIOS[0], 4 * {6: 2, 7: 4}.get(gap_code, 0))
+
+
+def choose_ratio(fout, fastest, slowest, smallest=codes.RATIOS[0]):
+    """The smallest divide ratio from smallest on whose ring frequency lies in the ring's range, else the nearest
+    end."""
+    allowed = [ratio for ratio in codes.RATIOS if ratio >= smallest]
+    inside = [ratio for ratio in allowed if slowest <= fout * ratio <= fastest]
     if inside:
-        return inside[-1]
-    return codes.RATIOS[0] if fout * codes.RATIOS[0] > fastest else codes.RATIOS[-1]
+        return inside[0]
+    return allowed[0] if fout * allowed[0] > fastest else allowed[-1]
 
 
-def search(fout, ring_mhz_at):
-    """Ring code and ratio for fout, bisecting the monotonic code table. ring_mhz_at(code) simulates one code."""
+def search(fout, ring_mhz_at, smallest=codes.RATIOS[0]):
+    """Ring code and ratio for fout on the monotonic code table, the ratio at least smallest and the code the one
+    whose ring frequency is nearest the target. ring_mhz_at(code) simulates one code. The period is close to
+    linear in the code, so after codes 0 and 63 each run takes the secant of the period through the last two runs,
+    kept inside the codes that are still open."""
     known = {}
 
     def at(code):
@@ -39,17 +53,40 @@ def search(fout, ring_mhz_at):
             known[code] = ring_mhz_at(code)
         return known[code]
 
-    ratio = choose_ratio(fout / 1e6, at(0), at(63))
+    low, high = codes.CODES[0], codes.CODES[-1]
+    ratio = choose_ratio(fout / 1e6, at(low), at(high), smallest)
     target = fout / 1e6 * ratio
-    low, high = 0, 63
+    if at(low) <= target:
+        return low, ratio, at(low)
+    if at(high) >= target:
+        return high, ratio, at(high)
+
+    recent = [low, high]
     while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) >= target:
-            low = middle
+        before, last = recent[-2:]
+        slope = (1 / at(last) - 1 / at(before)) / (last - before)
+        guess = last + (1 / target - 1 / at(last)) / slope if slope > 0 else (low + high) / 2
+        code = min(max(round(guess), low + 1), high - 1)
+        recent.append(code)
+        if at(code) >= target:
+            low = code
         else:
-            high = middle
+            high = code
     code = min((low, high), key=lambda code: abs(math.log(at(code) / target)))
     return code, ratio, at(code)
+
+
+def ring_runs(vdd):
+    """ring_mhz_at for search: a ring run for each code, whose length and time step come from the codes run
+    before it."""
+    periods = {}
+
+    def ring_mhz_at(code):
+        guess, step = frequency.estimate(code, periods), frequency.time_step(periods)
+        periods[code] = frequency.ring_period(code, guess, vdd, step=step)
+        return 1e-6 / periods[code]
+
+    return ring_mhz_at
 
 
 def ramp(start, stop, level):
@@ -76,13 +113,15 @@ xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
 * the logic that q16 will clock
 cq16 q16 0 20f
 {loads}
+* The time step stays capped at 10 ps, because with a 100 ps cap the output read 2 % slow and the power 5 % low
+* (slow corner, 350 MHz).
 .control
-save {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
+save {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) v(vdd) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
 tran 10p {stop:.4g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata chain.txt {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
+wrdata chain.txt {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) v(vdd) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
 .endc
 """
     return ngspice.deck(f"whole circuit at {fout / 1e6:g} MHz, ring code {code}, /{ratio}, gap code {gap_code}", body, [top])
@@ -126,11 +165,29 @@ def cycle_faults(time, columns, vt, window):
     return faults
 
 
+def parked_from(time, loads, level, until):
+    """The moment after which every waveform in loads stays above level up to until, or nan where one of them is
+    not above level at until."""
+    moment = time[0]
+    for volts in loads:
+        if not np.interp(until, time, volts) > level:
+            return math.nan
+        rises = waveform.crossings(time, volts, level, "rise")
+        rises = rises[rises < until]
+        if rises.size:
+            moment = max(moment, rises[-1])
+    return moment
+
+
 def measure(columns, vt, vdd, fout):
     columns = short_names(columns)
     time = columns["time"]
     end = time[-1]
     found = {}
+
+    powered = waveform.crossings(time, columns["vdd"], 0.9 * vdd, "rise")
+    parked = parked_from(time, [columns["ltb"], columns["ldb"]], PARKED * vt, EN_RISE)
+    found["park_ns"] = (parked - powered[0]) * 1e9 if powered.size else math.nan
 
     starts = [pulse.start for pulse in waveform.pulses(time, columns["lt"], 0.1 * vt, 0.5 * vt) if pulse.start > EN_RISE]
     bounds = list(zip(starts, starts[1:] + [end]))
@@ -165,11 +222,8 @@ def main():
     if not top.is_file():
         raise ngspice.SimulationError(f"{top} is missing")
 
-    def ring_mhz_at(code):
-        return 1e-6 / frequency.ring_period(code, frequency.FIRST_GUESS * (1 + code / 12), vdd)
-
-    code, ratio, ring_mhz = search(fout, ring_mhz_at)
-    gap_code = 6 if fout < LONG_GAP_BELOW else 0
+    gap_code = LONG_GAP if fout < LONG_GAP_BELOW else 0
+    code, ratio, ring_mhz = search(fout, ring_runs(vdd), smallest_ratio(gap_code))
     print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nsearch_ring_mhz = {ring_mhz:.6g}")
 
     ngspice.run(chain_deck(code, ratio, gap_code, fout, vt, vdd, top), "chain")
