@@ -21,7 +21,6 @@ LONG_GAP = 6                     # two ring periods, timed by q2
 PARKED = 0.9                     # share of vt that the complement loads hold while parked
 TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 LOADS = ("lt", "ltb", "ld", "ldb")
-SAVED = ("ring", "clk", *TAPS, *LOADS)
 
 
 def smallest_ratio(gap_code):
@@ -187,7 +186,8 @@ def measure(columns, vt, vdd, fout):
 
     powered = waveform.crossings(time, columns["vdd"], 0.9 * vdd, "rise")
     parked = parked_from(time, [columns["ltb"], columns["ldb"]], PARKED * vt, EN_RISE)
-    found["park_ns"] = (parked - powered[0]) * 1e9 if powered.size else math.nan
+    # nothing to wait for where both were parked before vdd was up
+    found["park_ns"] = max(parked - powered[0], 0.0) * 1e9 if powered.size else math.nan
 
     starts = [pulse.start for pulse in waveform.pulses(time, columns["lt"], 0.1 * vt, 0.5 * vt) if pulse.start > EN_RISE]
     bounds = list(zip(starts, starts[1:] + [end]))

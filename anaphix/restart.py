@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, codes, frequency, ngspice, waveform
+from . import chain, codes, ngspice, waveform
 
 EN_RISE = chain.EN_RISE
 RUNNING = 3              # output periods from each en rise to its fall, before the moment's offset
@@ -139,10 +139,7 @@ def main():
     if not top.is_file():
         raise ngspice.SimulationError(f"{top} is missing")
 
-    def ring_mhz_at(code):
-        return 1e-6 / frequency.ring_period(code, frequency.FIRST_GUESS * (1 + code / 12), vdd)
-
-    code, ratio, ring_mhz = chain.search(fout, ring_mhz_at)
+    code, ratio, ring_mhz = chain.search(fout, chain.ring_runs(vdd))
     print(f"ring_code = {code}\nratio = {ratio}\nsearch_ring_mhz = {ring_mhz:.6g}")
 
     ngspice.run(restart_deck(code, ratio, 0, fout, vt, vdd, top), "restart")

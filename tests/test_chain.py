@@ -205,6 +205,11 @@ def test_park_is_timed_from_vdd_to_the_later_load(parked):
     assert found["park_ns"] == pytest.approx(3.58 - 2.4, abs=1e-3)
 
 
+def test_loads_parked_before_vdd_have_no_park_time():
+    found = chain.measure(whole_run(parked=(1.0 * NS, 1.2 * NS)), VT, VDD, 250e6)
+    assert found["park_ns"] == 0
+
+
 def test_a_dip_before_en_restarts_the_park_time():
     columns = whole_run()
     time = columns["time"]
