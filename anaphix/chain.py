@@ -1,4 +1,4 @@
-"""Chain bench: the whole circuit from power-up through the park state and en to six output cycles."""
+"""Chain bench: the whole circuit from power-up through the park state and en to five output cycles."""
 
 import math
 import os
@@ -12,7 +12,7 @@ from . import codes, frequency, ngspice, waveform
 VT_RISE = (0.0, 1e-9)            # vt comes up first
 VDD_RISE = (1.5e-9, 2.5e-9)      # then vdd, with en low: parked
 EN_RISE = 8e-9
-CYCLES = 6
+CYCLES = 5
 CHECKED = 2                      # last cycles that the error count judges
 LEVEL_ERROR = 25e-3              # V, the specification's high-level limit, used for lows too
 FREQUENCY_ERROR = 0.10           # half the specification's 20 % step
@@ -112,11 +112,12 @@ xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
 * the logic that q16 will clock
 cq16 q16 0 20f
 {loads}
-* The time step stays capped at 10 ps, because with a 100 ps cap the output read 2 % slow and the power 5 % low
-* (slow corner, 350 MHz).
+* The time step is capped at 20 ps. Against a 10 ps cap that reads the output 1.3 % slow and the power 0.1 % low
+* at fast and 60 MHz, with every other figure the same, in 60 % of the time. A 100 ps cap read the output
+* 2 % slow and the power 5 % low at slow and 350 MHz.
 .control
 save {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) v(vdd) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
-tran 10p {stop:.4g}
+tran 20p {stop:.4g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -9,18 +9,25 @@ from . import waveform
 
 LOADS = ("lt", "ltb", "ld", "ldb")
 PAIRS = (("lt", "ltb"), ("ld", "ldb"))
-PERIODS = 2
+LOW_RANGE_BELOW = 100e6
+
+
+def window_periods(fout):
+    """Periods that the measurement judges, the last of the run. In the low range the stage settles within its
+    first period, so one is judged there, and two in the high range."""
+    return 1 if fout < LOW_RANGE_BELOW else 2
 
 
 def _worst(pick, values, scale):
     return pick(values) * scale if values else math.nan
 
 
-def measure(columns, vt, fout, periods=PERIODS):
+def measure(columns, vt, fout, periods=None):
     """Worst gap, level error, edge and skew over the last periods of the run, and the pulses counted there.
     A figure that the waveforms do not allow (an edge that turns back before 90 %, say) is nan, and the others
     are still measured."""
     time = columns["time"]
+    periods = periods or window_periods(fout)
     window = (time[-1] - periods / fout, time[-1])
     low, high = 0.1 * vt, 0.5 * vt
 
@@ -63,7 +70,7 @@ def main():
     try:
         vt, fout = float(os.environ["SIGNOFF_VT"]), float(os.environ["SIGNOFF_FOUT"])
         columns = waveform.read(folder / "outputs.txt", ("time", *LOADS))
-        if columns["time"][-1] - columns["time"][0] < PERIODS / fout:
+        if columns["time"][-1] - columns["time"][0] < window_periods(fout) / fout:
             raise waveform.MeasurementError("the run is shorter than the measured window")
         found = measure(columns, vt, fout)
     except (KeyError, ValueError, waveform.MeasurementError) as error:

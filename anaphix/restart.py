@@ -49,7 +49,6 @@ def restart_deck(code, ratio, gap_code, fout, vt, vdd, top):
     loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l load_{name[1:]} 0.6\nc{name} load_{name[1:]} 0 1p"
                       for name in LOADS)
     saved = " ".join(f"v(load_{name[1:]})" for name in LOADS)
-    # The 100 ps cap on the step only acts while en is low and nothing moves.
     body = f"""
 vvt vt 0 {chain.ramp(*chain.VT_RISE, vt)}
 vvdd vdd 0 {chain.ramp(*chain.VDD_RISE, vdd)}
@@ -59,10 +58,10 @@ ren en_src en 100
 xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
 cq16 q16 0 20f
 {loads}
-.option gminsteps=0
+* the time step as in the chain bench
 .control
 save {saved}
-tran 10p {stop:.6g} 0 100p
+tran 20p {stop:.6g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

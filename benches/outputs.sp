@@ -6,13 +6,15 @@
 .param q2period={2*period/ratio}
 .param enable=1n
 .param firstclk={enable + 0.5n}
-* The measured window is the last two periods, so the run must not end on a phase edge. A phase edge
+* The measured window is the last period below 100 MHz and the last two above, as anaphix/outputs.py takes
+* it, so the run must not end on a phase edge. A phase edge
 * follows its clk edge by about 0.5 ns at typical, plus the gap where it rises, scaled from 0.7 at 1.32 V
 * to 1.45 at 1.08 V. The run ends mid-phase for gap codes 0 to 3 and 6 to 7, and mid-gap for 4 and 5.
 .param gapnominal={gap_code < 1 ? 250p : gap_code < 2 ? 350p : gap_code < 3 ? 500p : gap_code < 4 ? 700p : gap_code < 5 ? 1n : gap_code < 6 ? 1.4n : (gap_code - 4.5)*q2period}
 .param scale={exp(-3.1*(vdd - 1.2))}
 .param middle={gap_code < 4 ? scale*(0.5n + 0.65*gapnominal) + period/4 : gap_code < 6 ? scale*(0.5n + 0.65*gapnominal) : scale*0.5n + gapnominal + period/4}
-.param stop={firstclk + 3*period + middle}
+.param periods={fout < 100e6 ? 1 : 2}
+.param stop={firstclk + (1 + periods)*period + middle}
 * q2 leads clk by the divider's ripple, three toggle stages
 .param ripple={ratio > 2 ? scale*0.2n : 0}
 .csparam stop={stop}

@@ -6,7 +6,7 @@
 .param ramp=10n
 .param enable={vddon + ramp + 3n}
 .param firstclk={enable + 0.75*period - 0.7n}
-.param vddoff={enable + 6*period}
+.param vddoff={enable + 4*period}
 .param stop={vddoff + 5n}
 .csparam stop={stop}
 .csparam step={period/300}

@@ -8,9 +8,12 @@
 .param gap=300p
 .param edge=100p
 .param width={period/2 - gap - edge}
-* The measured window is the last two periods, so the run ends in the middle of a PhiT pulse, about
-* 0.4 ns after the middle of the pt pulse to allow for the delay to the loads.
-.param stop={first + 3*period + (period/2 - gap)/2 + 0.4n}
+* The measured window is the last period below 100 MHz and the last two above, as anaphix/outputs.py takes
+* it, so the run ends in the middle of a PhiT pulse, about 0.4 ns after the middle of the pt pulse to allow for
+* the delay to the loads. At 350 MHz the coupled gates settle over about five periods, at 30 MHz within one.
+.param periods={fout < 100e6 ? 1 : 2}
+.param settle={fout < 100e6 ? 1 : 5}
+.param stop={first + (settle + periods)*period + (period/2 - gap)/2 + 0.4n}
 .csparam stop={stop}
 .csparam step={period/300}
 .csparam largest={period/100}

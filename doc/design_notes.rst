@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the fix that went
-in. Figures are from the schematic with estimated wire loads, at the corner named, from runs outside CI unless a
-bench is named.
+Each entry is a failure met while building the design, with its cause and the fix that went in. Figures are from
+the schematic with estimated wire loads, at the corner named, from runs outside CI unless a bench is named. Where
+a figure comes from the extracted output stage, the entry says so.
 
 Ring oscillator
 ---------------
@@ -53,6 +53,13 @@ Shortest gap 600 ps instead of 250 ps
    drives separate inverters for the fast tap, the reset lines and the output. Code 0 bypasses the tree and code
    1 enters it straight from the phase.
 
+First PhiT after en is long
+   At slow, 60 MHz, /8 and gap code 6 the chain's first PhiT after en lasts 8.5 ns at 10 % of vt, and every
+   later one 4.35 ns (``chain`` at slow, 60 MHz, vt 0.7 V, schematic output stage). The half period is 8.3 ns.
+   A PhiT normally starts a gap after PhiD has ended, so it lasts the clk high time less the gap. The first one
+   has no PhiD before it, so it starts on its clk edge and lasts the whole clk high time. This is how the
+   generator retimes en, and no row depends on it. The first PhiD already has its gap.
+
 Output stage
 ------------
 
@@ -85,16 +92,83 @@ Keepers released before the core node
    At fast and vt 1.2 V the keepers let go about 65 ps before the complement's core node fell. They now follow
    three inverters behind the release signal.
 
+Complements left low in the park state
+   Only 1 um keepers pulled PhiTB and PhiDB up in the park state, about 25 uA at slow and vt 0.7 V, so 1 pF took
+   some 25 ns and all four outputs sat low after power-up. The keepers are now complement park pull-ups of 24 um
+   on vt. At ss, 0 C and vt 0.7 V a PMOS gives only 16 uA/um with its gate at 0 V, so this is what the 5 ns
+   aim needs. Drawn as one 24 um finger the pull-up charged 1 pF to 0.63 V in 8.6 ns, slower than an 8 um device
+   (6.6 ns) although both carry 16 uA/um in DC. As four 6 um fingers it takes 2.3 ns. In a scratch deck of the
+   output stage with the generator at slow, vt 0.7 V, both complements reached 90 % of vt 2.2 ns after vdd at
+   0 C and 1.2 ns at 85 C. The park control's keeper NOR grew to 2/8 um to drive the 48 um of gate.
+
+A falling en cut a phase
+   No bench had lowered en while running. In a scratch deck at slow, 350 MHz and vt 0.7 V, en fell 0.2 ns after
+   PhiT had ended and pd rose anyway, because the generator's PhiD enable was reset by en a little later than
+   the PhiD NAND fired. The stage's release had already cut PhiD's pull-up, but PhiDB's pull-down followed pd, so
+   PhiDB fell for about 1 ns with no PhiD. Any asynchronous stop has such a window, so the stop is now
+   synchronous. The non-overlap generator makes a run signal, which drives the ring's enable, the divider's
+   reset and the park control. After en falls, et drops in the next clk low time and the PhiD enable in the next
+   clk high time, so the phase in progress ends at its own clk edge and no new phase starts. Then run falls. The
+   park control holds the stage released until run has been low for three gate delays, so the last edges
+   settle before the pull-ups are parked. Every latch is cleared while the generator is idle, and at power-up
+   the idle NOR rises with vdd because its inputs start low, so the generator always comes up idle.
+
+Output stage layout
+-------------------
+
+The output stage is drawn by layout/output_stage.py on the kit's PCells (150 x 58.8 um). Four driver columns
+sit in one row (PhiT, PhiTB, PhiD, PhiDB), each with its 30 x 30 um coupling capacitor above it. Each
+complementary pair is mirrored about its balance stage and clamp pair in a 10 um strip between its two
+columns. These failures were met while drawing it, each found by the sign-off's DRC or LVS.
+
+Resistor contacts shorted to the drain
+   Via2 cuts along the whole upper contact row of the 15 ohm resistor joined the output riser to the drain node,
+   and LVS found both resistor terminals on one net. The cuts now sit only under the drain plate.
+
+Dummy gates floating
+   The dummy-gate tie was drawn on the wrong side of its contact (Cnt.h). The function that draws it was fixed.
+
+Notches in Metal1
+   Dummy tie blocks and widened via pads left 0.05 to 0.15 um notches (M1.b). The pads now start at the tie or at
+   least 0.35 um from it.
+
+Via pad too close to the vss rail
+   A keepoff via pad sat 0.205 um from the vss Metal4 rail (M4.b). The rail moved up by 0.1 um.
+
+Transmission gate dummies kept by LVS
+   A dummy is dropped only when its drain, gate and source share a net. The transmission gate's dummies now
+   have their gates on pt and pd.
+
+Port labels off their metal
+   The pt and pd labels sat above the ends of their Metal3 risers, so both ports were open in LVS. The labels
+   now sit on the metal.
+
 Benches
 -------
 
 Frequency bench too slow for CI
    The first sweep took about 62 CPU-minutes for the 64 codes of one corner. Three things cost it: the whole
    divider as the ring's load (166 transistors toggling), a print step of 2 ps, which ngspice also takes as
-   the largest time step, and 3.5 periods a code. The bench now loads the ring with the divider's first stage
-   as drawn in the divider's netlist, runs 1.8 periods from en and measures the first full period, and prints
-   every 5 ps. A 20 ps step read code 0 1.3 % slow, 5 ps agrees with 2 ps within 0.1 %, and the first period
-   after en agrees with the next one within 0.2 %, because every node starts from a rail.
+   the largest time step, and 3.5 periods a code. The bench then loaded the ring with the divider's first stage
+   as drawn in the divider's netlist, ran 1.8 periods from en and printed every 5 ps, and still took 20 to 30
+   minutes a corner on one core. It now measures one lap, from the first to the second falling edge of ring
+   after en, and stops just past it. The first lap agrees with the second within 0.05 %, because every node
+   starts from a rail. Codes 0 and 63 run first, every other code's run length is interpolated between them,
+   and the other 62 codes run on up to four worker processes. The largest time step is the code 0 period over
+   110 (4.8 ps at fast, 11.5 ps at slow). Against a 2 ps step that reads the period 0.15 % long at code 0 and
+   0.08 % at code 63 at every corner, where a fixed 20 ps read 3.1 % long at fast. A corner now takes about
+   10 CPU-minutes and 5 minutes of wall time.
+
+Slow operating points
+   ngspice's dynamic gmin stepping took 1700 to 1900 Newton iterations on the ring and on the outputs deck,
+   about a quarter of an outputs run. With gminsteps=0 it goes straight to source stepping, which found the same
+   operating point in 270 to 300 iterations. The chain starts from 0 V everywhere and needs no such option.
+
+Outputs bench time step
+   The outputs deck printed every 300th of a period, which ngspice also takes as the largest time step (9.5 ps
+   at 350 MHz). A cap of a hundredth of a period moved the gap by 2 ps, the skew by 0.3 ps and the edge by 1.5 ps
+   at slow and 350 MHz and took a third less time. gear at reltol=1e-3 moved the level by 0.1 mV against
+   reltol=1e-4 and took a quarter less time.
 
 Load nodes named lt
    In a control section ``lt`` is nutmeg's less-than operator, so ``v(lt)`` failed. The outputs deck quotes the

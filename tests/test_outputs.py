@@ -82,3 +82,16 @@ def test_a_runt_voids_the_edge_figure_alone():
     assert found["overlap_ps"] > 0
     assert found["high_error_mv"] == pytest.approx(280, abs=0.5)   # the runt peaks at 0.42 V
     assert found["skew_max_ps"] > 1000      # the runt has no complement edge near it
+
+
+
+def test_one_period_is_judged_in_the_low_range():
+    assert outputs.window_periods(30e6) == 1
+    assert outputs.window_periods(350e6) == 2
+    # 50 MHz, 45 ns: PhiD misses its pulse at 15 ns, in the period before the last
+    time = timebase(45 * NS)
+    lt = pulse_train(time, [5 * NS, 25 * NS], 8 * NS, VT)
+    ld = pulse_train(time, [35 * NS], 8 * NS, VT)
+    columns = {"time": time, "lt": lt, "ltb": VT - lt, "ld": ld, "ldb": VT - ld}
+    assert outputs.measure(columns, VT, 50e6)["pulse_errors"] == 0
+    assert outputs.measure(columns, VT, 50e6, periods=2)["pulse_errors"] == 1
