@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anaphix.toml
 
-.PHONY: all setup test main layout picture signoff frequency outputs chain restart powerup clean
+.PHONY: all setup test main gds layout picture signoff frequency outputs chain restart powerup clean
 
 all: test signoff
 
@@ -18,12 +18,17 @@ main: layout
 	signoff sim $(CONFIG) chain --corner tt --at fout=350e6 --at vt=1.2 --out build/main
 	$(PYTHON) -m anaphix.plot build/main build/phases.png
 
-# the drawn output stage, build/gds/output_stage.gds
-layout:
+# the drawn output stage, build/gds/output_stage.gds, and its extracted netlist with the fingers of each device
+# merged, which the sign-off simulates
+gds:
 	$(PYTHON) layout/output_stage.py build/gds/output_stage.gds
 
+layout: gds
+	signoff extract signoff/output_stage.toml output_stage
+	$(PYTHON) layout/merge_fingers.py build/extracted/output_stage.spice build/extracted/output_stage.merged.spice
+
 # the picture in doc/
-picture: layout
+picture: gds
 	$(PYTHON) layout/picture.py build/gds/output_stage.gds doc/output_stage_layout.png 1200
 
 signoff: layout

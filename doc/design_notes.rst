@@ -164,6 +164,18 @@ Slow operating points
    about a quarter of an outputs run. With gminsteps=0 it goes straight to source stepping, which found the same
    operating point in 270 to 300 iterations. The chain starts from 0 V everywhere and needs no such option.
 
+Coupled gates settle over five periods at 350 MHz
+   Run for ten periods at slow, 350 MHz and vt 0.7 V, the outputs bench showed the complement skew growing from
+   4.3 ps in the first judged period to 6.3, 7.3 and 7.7 ps and settling at 8.0 ps from the fifth, and the
+   slowest edge from 172.5 to 177.7 ps. The gap (253 ps) and the level error (0.56 mV) did not move. The pg
+   node's swing drifts up by about 40 mV from its parked start before it settles. At vt 1.2 V the skew settles
+   at 12.5 ps by the third period, and at 30 MHz everything settles within the first. The outputs bench judges
+   the two periods after the first PhiT at 350 MHz, as in the first cut, so its skew and edge at vt 0.7 V read
+   up to 1.7 ps and 4 ps below the settled values. Those rows have margins of 30 ps and 70 ps. The stage bench
+   of the drawn output stage runs five periods before its window at 350 MHz and judges the settled skew, at
+   every corner and both vt ends. At 30 MHz both benches judge one period, which reads the skew 1.5 ps above
+   the settled value.
+
 Outputs bench time step
    The outputs deck printed every 300th of a period, which ngspice also takes as the largest time step (9.5 ps
    at 350 MHz). A cap of a hundredth of a period moved the gap by 2 ps, the skew by 0.3 ps and the edge by 1.5 ps

@@ -80,7 +80,7 @@ list of open items (``signoff/pending``) until then.
    * - R9
      - The CPU budget was too small for the chain.
      - serious
-     - The chain finds its code on the ring alone, loads it while en is low and stops six output cycles after
+     - The chain finds its code on the ring alone, loads it while en is low and stops five output cycles after
        en. The rates were measured and the budget redone.
      - CPU figures in the design notes; every run inside the CI time.
    * - R10
