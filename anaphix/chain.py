@@ -92,8 +92,8 @@ def ramp(start, stop, level):
     return f"pwl(0 0 {start:.4g} 0 {stop:.4g} {level})" if start > 0 else f"pwl(0 0 {stop:.4g} {level})"
 
 
-def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
-    stop = EN_RISE + (CYCLES + 1.5) / fout + 2e-9
+def circuit(code, ratio, gap_code, vt, vdd, enable):
+    """Supplies, the enable source (a pwl), the codes from the vdd ramp on, and the top level with its loads."""
     levels = codes.ring_levels(code)
     levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
     levels |= dict(zip(("gap2", "gap1", "gap0"), codes.gap_bits(gap_code)))
@@ -102,16 +102,23 @@ def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
     ports = " ".join([*(f"sel{k}" for k in range(1, 16)), "trim1 trim2 trim3 div0 div1 gap0 gap1 gap2"])
     loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l load_{name[1:]} 0.6\nc{name} load_{name[1:]} 0 1p"
                       for name in LOADS)
-    body = f"""
+    return f"""
 vvt vt 0 {ramp(*VT_RISE, vt)}
 vvdd vdd 0 {ramp(*VDD_RISE, vdd)}
-ven en_src 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 50e-12:.4g} {vdd})
+ven en_src 0 {enable}
 ren en_src en 100
 {controls}
 xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
 * the logic that q16 will clock
 cq16 q16 0 20f
 {loads}
+"""
+
+
+def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
+    stop = EN_RISE + (CYCLES + 1.5) / fout + 2e-9
+    enable = f"pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 50e-12:.4g} {vdd})"
+    body = f"""{circuit(code, ratio, gap_code, vt, vdd, enable)}
 * The time step is capped at 20 ps. Against a 10 ps cap that reads the output 1.3 % slow and the power 0.1 % low
 * at fast and 60 MHz, with every other figure the same, in 60 % of the time. A 100 ps cap read the output
 * 2 % slow and the power 5 % low at slow and 350 MHz.
@@ -217,6 +224,11 @@ def measure(columns, vt, vdd, fout):
     return found
 
 
+def report(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = none")
+
+
 def main():
     vdd, vt, fout = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VT", "FOUT"))
     top = Path.cwd() / "spice" / "anaphix.spice"
@@ -229,9 +241,7 @@ def main():
 
     ngspice.run(chain_deck(code, ratio, gap_code, fout, vt, vdd, top), "chain")
     _, _, folder = ngspice.signoff_files()
-    columns = waveform.read(folder / "chain.txt")
-    for name, value in measure(columns, vt, vdd, fout).items():
-        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = none")
+    report(measure(waveform.read(folder / "chain.txt"), vt, vdd, fout))
     return 0
 
 

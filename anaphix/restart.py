@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, codes, ngspice, waveform
+from . import chain, ngspice, waveform
 
 EN_RISE = chain.EN_RISE
 RUNNING = 3              # output periods from each en rise to its fall, before the moment's offset
@@ -40,24 +40,8 @@ def enable_source(moments, vdd, edge=50e-12):
 def restart_deck(code, ratio, gap_code, fout, vt, vdd, top):
     moments = schedule(fout)
     stop = moments[-1][0] + TAIL / fout
-    levels = codes.ring_levels(code)
-    levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
-    levels |= dict(zip(("gap2", "gap1", "gap0"), codes.gap_bits(gap_code)))
-    controls = "\n".join(f"v{node} {node}_src 0 {chain.ramp(*chain.VDD_RISE, level * vdd)}\nr{node} {node}_src {node} 100"
-                         for node, level in levels.items())
-    ports = " ".join([*(f"sel{k}" for k in range(1, 16)), "trim1 trim2 trim3 div0 div1 gap0 gap1 gap2"])
-    loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l load_{name[1:]} 0.6\nc{name} load_{name[1:]} 0 1p"
-                      for name in LOADS)
     saved = " ".join(f"v(load_{name[1:]})" for name in LOADS)
-    body = f"""
-vvt vt 0 {chain.ramp(*chain.VT_RISE, vt)}
-vvdd vdd 0 {chain.ramp(*chain.VDD_RISE, vdd)}
-ven en_src 0 {enable_source(moments, vdd)}
-ren en_src en 100
-{controls}
-xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
-cq16 q16 0 20f
-{loads}
+    body = f"""{chain.circuit(code, ratio, gap_code, vt, vdd, enable_source(moments, vdd))}
 * the time step as in the chain bench
 .control
 save {saved}
@@ -143,9 +127,7 @@ def main():
 
     ngspice.run(restart_deck(code, ratio, 0, fout, vt, vdd, top), "restart")
     _, _, folder = ngspice.signoff_files()
-    columns = waveform.read(folder / "restart.txt")
-    for name, value in measure(columns, vt, fout).items():
-        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = none")
+    chain.report(measure(waveform.read(folder / "restart.txt"), vt, fout))
     return 0
 
 

@@ -195,24 +195,70 @@ Measured window cut by the end of the run
 Runs at the crossings
 ---------------------
 
-These ran once outside CI, from scratch decks of each block alone, on the schematic. The output stage and the
-whole chain have not yet been run at the crossings, so the corners are not closed.
+Each block's bench ran once outside CI at the crossings of the specification's ranges, with the output stage from
+its schematic (the drawn stage was not yet extracted then): X1 is ss, 1.08 V, 0 C with wcs passives; X2 is ff,
+1.08 V, 85 C with bcs passives; X3 is ss, 1.08 V, 85 C with bcs passives; X4 is ff, 1.32 V, 0 C with wcs
+passives. The outputs runs are at gap code 0, vt 0.7 and 1.2 V, 30 and 350 MHz, and the chain and restart runs at
+vt 0.7 V. Every figure met its row, so no crossing became a row of its own.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - ss, 1.08 V, 0 C
-     - ff, 1.08 V, 85 C
-   * - Ring, code 0 / code 63 / largest step
-     - 787 MHz / 135 MHz / 7.6 %
-     - not run
-   * - Divider, every tap's ratio
-     - exact at 1.5 GHz
-     - exact at 3.3 GHz
-   * - Non-overlap, gap code 0 at 350 MHz, 50 % crossings
-     - 397 ps
-     - 267 ps
+   * - Figure (bench)
+     - X1
+     - X2
+     - X3
+     - X4
+   * - Ring code 0 / code 63, MHz (frequency)
+     - 787 / 135
+     - 1261 / 211
+     - 791 / 137
+     - 1872 / 310
+   * - Largest output step, reversals, divider errors (frequency)
+     - 7.6 %, 0, 0
+     - 5.0 %, 0, 0
+     - 7.5 %, 0, 0
+     - 3.0 %, 0, 0
+   * - Gap at 350 MHz, vt 0.7 V, ps (outputs)
+     - 258
+     - 155
+     - 250
+     - 109
+   * - Level error, mV, worst (outputs)
+     - 0.76
+     - 0.69
+     - 1.29
+     - 0.06
+   * - Edge at vt 0.7 V / 1.2 V, ps (outputs)
+     - 166 / 221
+     - 119 / 156
+     - 177 / 235
+     - 75 / 92
+   * - Skew, ps, worst (outputs)
+     - 9.4
+     - 7.0
+     - 7.6
+     - 3.5
+   * - Overlap, gap codes 0 to 5, ps (outputs)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest gate-source / gate-drain voltage, V (powerup)
+     - 1.24 / 1.40
+     - 1.22 / 1.31
+     - 1.24 / 1.38
+     - 1.36 / 1.36
+   * - Errors at 60 and 350 MHz, settle cycles (chain)
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - Restart overlap, runts, park time, start faults (restart)
+     - 0, 0, 2.09 ns, 0
+     - 0, 0, 2.09 ns, 0
+     - 0, 0, 2.79 ns, 0
+     - 0, 0, 1.65 ns, 0
 
 CPU budget
 ----------

@@ -23,7 +23,8 @@ Port and word
      - Asynchronous reset of both clock domains
    * - q16
      - in
-     - Running clock from the divider, stopped while en is low
+     - Running clock from the divider, stopped while the clock generator is idle (en low and the phase in
+       progress ended)
    * - en, sel1..sel15, trim1..trim3, div0..1, gap0..2
      - out
      - Codes to the analog blocks
