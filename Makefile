@@ -24,7 +24,7 @@ gds:
 	$(PYTHON) layout/output_stage.py build/gds/output_stage.gds
 
 layout: gds
-	signoff extract signoff/output_stage.toml output_stage
+	signoff extract -D merged= signoff/output_stage.toml output_stage
 	$(PYTHON) layout/merge_fingers.py build/extracted/output_stage.spice build/extracted/output_stage.merged.spice
 
 # the picture in doc/
