@@ -20,6 +20,15 @@ def find(source):
     return found[0]
 
 
+def netlists(path):
+    """What the run simulated: the drawn output stage extracted where the run's netlists hold its extraction."""
+    for folder in path.parents:
+        found = folder / "netlists"
+        if found.is_dir():
+            return "extracted output stage" if (found / "output_stage.spice").is_file() else "schematic"
+    return "netlists unknown"
+
+
 def plot(columns, output, title):
     os.environ.setdefault("MPLCONFIGDIR", tempfile.mkdtemp(prefix="anaphix-mpl-"))
     import matplotlib
@@ -46,7 +55,7 @@ def main(argv):
     columns = chain.short_names(waveform.read(path))
     if missing := [name for name, _ in PHASES if name not in columns]:
         raise waveform.MeasurementError(f"{path}: no column for {', '.join(missing)}")
-    plot(columns, argv[1], f"Anaphix outputs at the loads ({path.parent.name}, schematic)")
+    plot(columns, argv[1], f"Anaphix outputs at the loads ({path.parent.name}, {netlists(path)})")
     print(f"wrote {argv[1]}")
     return 0
 

@@ -53,6 +53,16 @@ Shortest gap 600 ps instead of 250 ps
    drives separate inverters for the fast tap, the reset lines and the output. Code 0 bypasses the tree and code
    1 enters it straight from the phase.
 
+Gap code 3 races the clock at slow
+   At slow, 350 MHz and vt 0.7 V, gap code 3 (about 1.1 ns against a half period of 1.43 ns) ends PhiD's gap
+   just as clk rises. dnand fires, clkb cuts it 250 ps later, and PhiT starts before the reset of PhiD's path
+   has reached ddone, so PhiT is cut too and starts again. With the extracted output stage the two runts
+   overlap by 139 ps at the loads (CI run, row gap_codes_overlap); with the stage's schematic they did not, and
+   the first cut's runs did not either, so the outcome of this race moves with small timing changes. Code 3 is
+   above the legality limit at /2 near 350 MHz, and the sequencer will refuse it. The generator itself should
+   still never overlap, and the fix we intend is to couple each phase NAND directly to the other's output, so
+   that a phase that has started blocks the other at once. Until then the row stands on the list of open items.
+
 First PhiT after en is long
    At slow, 60 MHz, /8 and gap code 6 the chain's first PhiT after en lasts 8.5 ns at 10 % of vt, and every
    later one 4.35 ns (``chain`` at slow, 60 MHz, vt 0.7 V, schematic output stage). The half period is 8.3 ns.
@@ -143,6 +153,17 @@ Port labels off their metal
    The pt and pd labels sat above the ends of their Metal3 risers, so both ports were open in LVS. The labels
    now sit on the metal.
 
+Merged fingers in the extracted netlist
+   Magic writes every finger of the drawn stage as a device of its own, 284 of them against 60 in the
+   schematic, and the kit's model costs the same for a one-finger device as for a 20-finger one. The benches
+   with the stage ran a quarter slower than with its schematic. layout/merge_fingers.py joins the fingers that
+   share gate, bulk, length and both diffusion nets into one device with ng fingers and their summed areas,
+   and keeps every extracted capacitor. The sign-off simulates that netlist, after checking that it matches the
+   schematic and holds Magic's capacitance. The two forms are not equal in the kit's model: at slow, 350 MHz
+   and vt 0.7 V the merged netlist read the gap 9 ps longer and the edge 9 ps shorter than Magic's, and a lone
+   80 um pull-up with 20 fingers charged 1 pF 1.4 % faster than 20 one-finger devices. The merged form is the one
+   that the schematic and the kit's PCells use.
+
 Benches
 -------
 
@@ -163,6 +184,9 @@ Slow operating points
    ngspice's dynamic gmin stepping took 1700 to 1900 Newton iterations on the ring and on the outputs deck,
    about a quarter of an outputs run. With gminsteps=0 it goes straight to source stepping, which found the same
    operating point in 270 to 300 iterations. The chain starts from 0 V everywhere and needs no such option.
+   The option also takes away gmin stepping as a fallback. In a mismatch run outside CI at ff, 1.32 V, 0 C with
+   wcs passives and vt 0.7 V, one of 40 samples failed its operating point this way and converged with gmin
+   stepping. Every run of CI converges, the 40 gap samples at slow included.
 
 Coupled gates settle over five periods at 350 MHz
    Run for ten periods at slow, 350 MHz and vt 0.7 V, the outputs bench showed the complement skew growing from
@@ -260,70 +284,81 @@ vt 0.7 V. Every figure met its row, so no crossing became a row of its own.
      - 0, 0, 2.79 ns, 0
      - 0, 0, 1.65 ns, 0
 
-CPU budget
-----------
+Mismatch
+--------
 
-The rates below are wall-clock seconds of single-threaded ngspice runs in a whole sign-off on 8 cores with every
-core busy, so they stand for CPU time. The circuit has 326 transistors in the ring, 166 in the divider, 354 in the
-non-overlap generator and 106 in the output stage.
+The complement skew and the gap were taken over 40 fixed-seed mismatch samples at slow, vt 0.7 V, 350 MHz and gap
+code 0. At 0 C these are the gap row's samples in the clean-clone CI run, with the extracted output stage; at
+85 C they ran once outside CI, with the stage's schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Simulated
-     - Rate
-   * - Ring at one code, divider's first stage as load (frequency bench, tt)
-     - 2 to 16 ns a code, 426 ns a corner
-     - 1.2 to 1.6 s/ns, with 0.5 s of model loading a run
-   * - Whole circuit (chain bench)
-     - 28 ns at 350 MHz, 132 ns at 60 MHz
-     - 1.8 to 2.1 s/ns
-   * - Non-overlap generator and output stage (outputs bench)
-     - 13 ns at 350 MHz, 135 ns at 30 MHz
-     - 1.2 s/ns at 350 MHz, 0.15 s/ns at 30 MHz
+     - Skew, worst / mean / sigma
+     - Gap, worst / mean / sigma
+   * - 0 C, extracted stage (CI)
+     - 15.8 / 12.0 / 2.6 ps
+     - 242.0 / 262.1 / 9.0 ps
+   * - 85 C, schematic stage
+     - 13.1 / 6.6 / 2.8 ps
+     - 222.1 / 241.8 / 7.7 ps
 
-The longest run of a bench is the frequency bench at slow, 13 minutes for its 64 ring runs in one command. The
-longest single simulation is the whole circuit at 60 MHz at fast, 4.5 minutes, or 5.4 with its code search. The
-plan's budget, redone from these rates:
+The worst skew stays below half of the 40 ps limit, so no sample row of our own was added. The gap row's own
+samples cover the gap in CI.
+
+CPU budget
+----------
+
+CI's CPU time (user plus sys) is held to half of the first cut's 376 CPU-minutes, scaled by the reference deck
+on the machine at hand. The reference deck is the frequency bench's ring at code 63, slow corner, as the first cut
+wrote it (17.5 ns with a 5 ps step), on one otherwise idle core with one thread. It took 57 s on the machine
+that measured 376 CPU-minutes. Here six runs took 47.0 to 55.3 s, median 52.2 s, so the budget here is
+188 x 52.2 / 57 = 172 CPU-minutes.
+
+A clean-clone ``time bash .ci/run`` took 28.0 minutes on 8 cores and 161.8 CPU-minutes, with SIGNOFF OPEN for
+signoff/anaphix.toml and SIGNOFF PASS for signoff/output_stage.toml. The longest single command was the frequency
+bench at fast, 7.8 minutes of wall time with its four workers, and the longest simulation the whole circuit at
+fast and 60 MHz, 7.0 minutes. The table splits that run by bench. Its CPU-minutes are the wall-clock time of
+every ngspice run in the sign-off's folders, scaled by 0.64 so that with about 4 CPU-minutes for the rest they add
+up to the measured total, because 8 cores carried 10 to 14 processes at once. They are an estimate, not a
+measurement.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU-minutes, plan
-     - CPU-minutes, measured
+     - CPU-minutes, first cut
+     - CPU-minutes, now (estimate)
    * - frequency
-     - 3 (64 codes each)
-     - 30
-     - 31
+     - 3 corners of 64 codes, on four workers
+     - 97
+     - 55
    * - outputs
-     - 126 (66 level and skew, 40 gap, 2 edge, 18 gap codes)
-     - 35
-     - 49
+     - 129 (40 gap samples, 66 level, 2 edge, 15 gap codes, 6 long gaps)
+     - 152
+     - 50
    * - chain
-     - 12, of which 6 at 60 MHz
-     - 70
-     - 38
-   * - powerup
-     - 12
+     - 12 (6 at 60 MHz)
+     - about 100
+     - 34
+   * - restart
+     - 3
      - (none)
      - 10
-   * - planted fault
-     - 18 outputs runs
-     - (none)
-     - 6
-   * - logic, flow, output_stage
-     - not built yet
-     - 15
-     - (none)
-   * - total
-     -
-     - about 150
-     - about 135
+   * - powerup
+     - 8
+     - about 20
+     - 7
+   * - output_stage sign-off, layout, tests, faults
+     - 12 stage runs, DRC, LVS, 2 faults
+     - about 7
+     - about 4
 
-A whole CI run (``bash .ci/run`` in a fresh clone) took 22 minutes on 8 cores and 167 CPU-minutes, which adds model
-loading, the post scripts and the tests to the runs above. A chain run at 60 MHz takes about 5 CPU-minutes, against
-the 10 to 14 that design review R9 estimated, because it loads its codes while en is low and stops six output
-cycles after en. The outputs bench at 30 MHz is cheap, since nothing switches for most of each period.
+Measures that got there, against the first cut: the ring's period over one lap from en with a time-step cap of
+the code-0 period over 110, in parallel workers; operating points without gmin stepping; a 20 ps step in the chain
+and the restart benches, the smallest legal divide ratio and a short secant code search; one judged period
+below 100 MHz in the outputs bench and a step cap of a hundredth of a period; gap code 0 rows that share the
+level runs, so the planted fault reruns three runs instead of eighteen; power-up rows at slow and fast only; five
+chain cycles after en instead of six; and the merged-finger netlist of the drawn stage.

@@ -136,10 +136,11 @@ list of open items (``signoff/pending``) until then.
      - A clean-clone CI run of the first cut took 376 CPU-minutes on 8 cores, so a 2-core machine would need
        about 190 minutes against CI's 120. The frequency bench at slow was one serial command of 41 minutes.
      - serious
-     - The ring's period is taken over one lap from en, with a 10 ps time-step cap and its codes spread over
-       worker processes. Operating points skip gmin stepping. The chain uses the smallest divide ratio that
-       puts the ring in range and a shorter code search. The outputs bench starts its clock soon after en and
-       caps its step at a hundredth of a period.
+     - The ring's period is taken over one lap from en, with a step cap that follows the gate delay, on
+       worker processes. Operating points skip gmin stepping. The chain and restart benches cap their step at
+       20 ps, and the chain takes the smallest legal divide ratio, a short code search and five cycles. The
+       outputs bench judges one period below 100 MHz, and the planted fault reruns three runs. The drawn stage is
+       simulated with its fingers merged per device.
      - The clean-clone ``time bash .ci/run``, scaled by the reference deck's time on the same machine, with the
        table per bench (design notes, CPU budget).
    * - R15
