@@ -21,7 +21,7 @@
 vsupply vdd 0 {vdd}
 vrail vt 0 {vt}
 
-* the park control's outputs in the order that it releases the stage on en, with its typical delays:
+* the park control's outputs, a few hundred ps apart in the order that it releases the stage on en:
 * PhiT and PhiD let go, the pg park lets go, the core nodes follow, then the complement park pull-ups
 vpark parksource 0 pwl(0 {vt} {enable} {vt} {enable+100p} 0)
 rpark parksource park 1k

@@ -316,13 +316,13 @@ wrote it (17.5 ns with a 5 ps step), on one otherwise idle core with one thread.
 that measured 376 CPU-minutes. Here six runs took 47.0 to 55.3 s, median 52.2 s, so the budget here is
 188 x 52.2 / 57 = 172 CPU-minutes.
 
-A clean-clone ``time bash .ci/run`` took 28.0 minutes on 8 cores and 161.8 CPU-minutes, with SIGNOFF OPEN for
-signoff/anaphix.toml and SIGNOFF PASS for signoff/output_stage.toml. The longest single command was the frequency
-bench at fast, 7.8 minutes of wall time with its four workers, and the longest simulation the whole circuit at
-fast and 60 MHz, 7.0 minutes. The table splits that run by bench. Its CPU-minutes are the wall-clock time of
-every ngspice run in the sign-off's folders, scaled by 0.64 so that with about 4 CPU-minutes for the rest they add
-up to the measured total, because 8 cores carried 10 to 14 processes at once. They are an estimate, not a
-measurement.
+A clean-clone ``time bash .ci/run`` took 25.7 minutes on 8 cores and 165.3 CPU-minutes (164.1 user, 1.2 sys),
+with SIGNOFF OPEN for signoff/anaphix.toml and SIGNOFF PASS for signoff/output_stage.toml. The longest single
+command was the whole circuit at fast and 60 MHz, 6.9 minutes with its code search, and each corner of the
+frequency bench took 5.7 to 5.9 minutes of wall time on its four workers. The table splits that run by bench.
+Its CPU-minutes are the wall-clock time of every ngspice run in the sign-off's folders, scaled by 0.78 so that
+with about 4 CPU-minutes for the rest they add up to the measured total, because 8 cores carried 10 to 14
+processes at once. They are an estimate, not a measurement.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +334,7 @@ measurement.
    * - frequency
      - 3 corners of 64 codes, on four workers
      - 97
-     - 55
+     - 50
    * - outputs
      - 129 (40 gap samples, 66 level, 2 edge, 15 gap codes, 6 long gaps)
      - 152
@@ -342,15 +342,15 @@ measurement.
    * - chain
      - 12 (6 at 60 MHz)
      - about 100
-     - 34
+     - 38
    * - restart
      - 3
      - (none)
-     - 10
+     - 14
    * - powerup
      - 8
      - about 20
-     - 7
+     - 8
    * - output_stage sign-off, layout, tests, faults
      - 12 stage runs, DRC, LVS, 2 faults
      - about 7
