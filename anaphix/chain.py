@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, frequency, ngspice, waveform
+from . import codes, cosim, frequency, ngspice, waveform
 
 VT_RISE = (0.0, 1e-9)            # vt comes up first
 VDD_RISE = (1.5e-9, 2.5e-9)      # then vdd, with en low: parked
@@ -92,43 +92,53 @@ def ramp(start, stop, level):
     return f"pwl(0 0 {start:.4g} 0 {stop:.4g} {level})" if start > 0 else f"pwl(0 0 {stop:.4g} {level})"
 
 
-def circuit(code, ratio, gap_code, vt, vdd, enable):
-    """Supplies, the enable source (a pwl), the codes from the vdd ramp on, and the top level with its loads."""
-    levels = codes.ring_levels(code)
-    levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
-    levels |= dict(zip(("gap2", "gap1", "gap0"), codes.gap_bits(gap_code)))
-    controls = "\n".join(f"v{node} {node}_src 0 {ramp(*VDD_RISE, level * vdd)}\nr{node} {node}_src {node} 100"
-                         for node, level in levels.items())
+def circuit(code, ratio, gap_code, vt, vdd, enable=None):
+    """Supplies, the top level with its loads, and its controls: the enable source (a pwl) and the codes from the
+    vdd ramp on, or with enable None the sequencer in Icarus, which its host drives."""
+    if enable is None:
+        controls = cosim.logic_lines(vdd) + "\ncbusy busy 0 1f\ncrefused refused 0 1f"
+    else:
+        levels = codes.ring_levels(code)
+        levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
+        levels |= dict(zip(("gap2", "gap1", "gap0"), codes.gap_bits(gap_code)))
+        controls = "\n".join(f"v{node} {node}_src 0 {ramp(*VDD_RISE, level * vdd)}\nr{node} {node}_src {node} 100"
+                             for node, level in levels.items())
+        controls = f"ven en_src 0 {enable}\nren en_src en 100\n{controls}"
     ports = " ".join([*(f"sel{k}" for k in range(1, 16)), "trim1 trim2 trim3 div0 div1 gap0 gap1 gap2"])
     loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l load_{name[1:]} 0.6\nc{name} load_{name[1:]} 0 1p"
                       for name in LOADS)
     return f"""
 vvt vt 0 {ramp(*VT_RISE, vt)}
 vvdd vdd 0 {ramp(*VDD_RISE, vdd)}
-ven en_src 0 {enable}
-ren en_src en 100
 {controls}
-xdut en {ports} t_pin tb_pin d_pin db_pin q16 vdd vt 0 anaphix
-* the logic that q16 will clock
+xdut en {ports} t_pin tb_pin d_pin db_pin q16 run vdd vt 0 anaphix
+* the sequencer's clock pin and its tree
 cq16 q16 0 20f
 {loads}
 """
 
 
+def enable_expected():
+    """When the host's first word raises en: reset released, twelve bits and load shifted, then the edges after
+    load."""
+    return cosim.RESET_RELEASE + (13 + cosim.EDGES_AFTER_LOAD) * cosim.PORT_PERIOD
+
+
 def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
-    stop = EN_RISE + (CYCLES + 1.5) / fout + 2e-9
-    enable = f"pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 50e-12:.4g} {vdd})"
-    body = f"""{circuit(code, ratio, gap_code, vt, vdd, enable)}
+    stop = enable_expected() + (CYCLES + 1.5) / fout + 2e-9
+    saved = " ".join([*(f"v(xdut.{name})" for name in ("ring", "clk", "q2", "q4", "q8")), "v(q16)", "v(en)", "v(vdd)",
+                      *(f"v(load_{name[1:]})" for name in LOADS), "i(vvdd)", "i(vvt)"])
+    body = f"""{circuit(code, ratio, gap_code, vt, vdd)}
 * The time step is capped at 20 ps. Against a 10 ps cap that reads the output 1.3 % slow and the power 0.1 % low
 * at fast and 60 MHz, with every other figure the same, in 60 % of the time. A 100 ps cap read the output
 * 2 % slow and the power 5 % low at slow and 350 MHz.
 .control
-save {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) v(vdd) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
+save {saved}
 tran 20p {stop:.4g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata chain.txt {' '.join(f'v(xdut.{name})' for name in ('ring', 'clk', 'q2', 'q4', 'q8'))} v(q16) v(vdd) {' '.join(f'v(load_{name[1:]})' for name in LOADS)} i(vvdd) i(vvt)
+wrdata chain.txt {saved}
 .endc
 """
     return ngspice.deck(f"whole circuit at {fout / 1e6:g} MHz, ring code {code}, /{ratio}, gap code {gap_code}", body, [top])
@@ -191,13 +201,19 @@ def measure(columns, vt, vdd, fout):
     time = columns["time"]
     end = time[-1]
     found = {}
+    enabled = EN_RISE
+    if "en" in columns:
+        rises = waveform.crossings(time, columns["en"], vdd / 2, "rise")
+        if not rises.size:
+            raise waveform.MeasurementError("en never rose")
+        enabled = rises[0]
 
     powered = waveform.crossings(time, columns["vdd"], 0.9 * vdd, "rise")
-    parked = parked_from(time, [columns["ltb"], columns["ldb"]], PARKED * vt, EN_RISE)
+    parked = parked_from(time, [columns["ltb"], columns["ldb"]], PARKED * vt, enabled)
     # nothing to wait for where both were parked before vdd was up
     found["park_ns"] = max(parked - powered[0], 0.0) * 1e9 if powered.size else math.nan
 
-    starts = [pulse.start for pulse in waveform.pulses(time, columns["lt"], 0.1 * vt, 0.5 * vt) if pulse.start > EN_RISE]
+    starts = [pulse.start for pulse in waveform.pulses(time, columns["lt"], 0.1 * vt, 0.5 * vt) if pulse.start > enabled]
     bounds = list(zip(starts, starts[1:] + [end]))
     good = [cycle_faults(time, columns, vt, bound) == 0 for bound in bounds]
     settled = next((index for index in range(len(good)) if all(good[index:])), None)
@@ -207,10 +223,10 @@ def measure(columns, vt, vdd, fout):
 
     window = (end - CHECKED / fout, end)
     rises = waveform.crossings(time, columns["lt"], 0.5 * vt, "rise")
-    rises = rises[rises > EN_RISE][-4:]
+    rises = rises[rises > enabled][-4:]
     measured = (rises.size - 1) / (rises[-1] - rises[0]) if rises.size >= 2 else math.nan
     found["fout_mhz"] = measured / 1e6
-    errors = tap_errors(time, columns, vdd, EN_RISE)
+    errors = tap_errors(time, columns, vdd, enabled)
     errors += int(not abs(measured / fout - 1) <= FREQUENCY_ERROR)
     errors += cycle_faults(time, columns, vt, window)
     for name in ("lt", "ld"):
@@ -239,8 +255,9 @@ def main():
     code, ratio, ring_mhz = search(fout, ring_runs(vdd), smallest_ratio(gap_code))
     print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nsearch_ring_mhz = {ring_mhz:.6g}")
 
-    ngspice.run(chain_deck(code, ratio, gap_code, fout, vt, vdd, top), "chain")
     _, _, folder = ngspice.signoff_files()
+    cosim.compile_host([cosim.Word(1, code, ratio, gap_code)], folder)
+    ngspice.run(chain_deck(code, ratio, gap_code, fout, vt, vdd, top), "chain")
     report(measure(waveform.read(folder / "chain.txt"), vt, vdd, fout))
     return 0
 

@@ -48,6 +48,17 @@ xnc m2 c vss vss nfet w={wn}
 .ends nand3
 
 * a on the output side of the stack
+.subckt nand4 a b c d y vdd vss wn=0.72u wp=0.72u
+xpa y a vdd vdd pfet w={wp}
+xpb y b vdd vdd pfet w={wp}
+xpc y c vdd vdd pfet w={wp}
+xpd y d vdd vdd pfet w={wp}
+xna y a m1 vss nfet w={wn}
+xnb m1 b m2 vss nfet w={wn}
+xnc m2 c m3 vss nfet w={wn}
+xnd m3 d vss vss nfet w={wn}
+.ends nand4
+
 .subckt nor3 a b c y vdd vss wn=0.5u wp=1.5u
 xpc m2 c vdd vdd pfet w={wp}
 xpb m1 b m2 vdd pfet w={wp}

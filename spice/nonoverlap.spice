@@ -139,8 +139,8 @@ xdgo dgoin clkt clkb idle dgo vdd vss nonoverlap_rlatch
 * Each NAND feeds three inverters: the fast tap that starts the other path, the
 * reset lines (about 20 fF) and the driver, so the shortest gap sees only the
 * tap load.
-xnt ddone clkt et tnand vdd vss nand3 wn=2u wp=1.5u
-xnd tdone clkb dgo dnand vdd vss nand3 wn=2u wp=1.5u
+xnt dnand ddone clkt et tnand vdd vss nand4 wn=2.5u wp=1.5u
+xnd tnand tdone clkb dgo dnand vdd vss nand4 wn=2.5u wp=1.5u
 xtp tnand tphase vdd vss inv wn=1u wp=2u
 xtq tnand treset vdd vss inv wn=1.5u wp=3u
 xtr treset tresetb vdd vss inv wn=1.5u wp=3u
