@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anaphix.toml
 
-.PHONY: all setup test main gds layout picture signoff frequency outputs chain restart powerup clean
+.PHONY: all setup test main gds layout picture signoff frequency outputs chain restart powerup logic clean
 
 all: test signoff
 
@@ -35,8 +35,8 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/output_stage.toml
 
-# one bench at the typical corner, while designing
-frequency outputs chain restart powerup:
+# one bench at the typical corner, while designing (logic is the sequencer's testbench and reset test)
+frequency outputs chain restart powerup logic:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
 
 clean:

@@ -56,7 +56,8 @@ list of open items (``signoff/pending``) until then.
      - Reset-dominant delay paths, en retimed to clk inside the generator, and a legality table in the
        sequencer that refuses a gap above half the half period.
      - ``outputs`` at 350 MHz over gap codes 0 to 5 at every corner (rows gap_codes_overlap and
-       gap_codes_pulses); the chain's start-up rows; the logic bench's refused words (third milestone).
+       gap_codes_pulses); the chain's start-up rows; ``logic`` (row logic_bench), cases legality_table and
+       refused_running and the refusals of random_words.
    * - R6
      - Code changes while running cut runt pulses, and divide and gap fields crossing bit by bit give illegal
        pairs in transit.
@@ -64,19 +65,23 @@ list of open items (``signoff/pending``) until then.
      - Gap select retimed to change only while old and new taps agree, a glitch-free divider mux, one
        synchronised request toggle for the whole word, and an order of application that keeps every
        intermediate pair legal.
-     - Chain runs with the sequencer stepping codes (third milestone).
+     - ``logic`` (row logic_bench): legality, one field and one step per q16 edge and the order at every q16
+       edge in the cases acknowledged, order and random_words, and the whole-word transfer in
+       word_before_acknowledge. Chain runs with the sequencer stepping codes are still to come (pending).
    * - R7
      - A word written while the ring is stopped waits for q16, which is stopped too, so the outputs start at
        stale codes.
      - serious
      - A word loaded while en is low goes straight to the running registers.
      - The chain loads its codes while en is low and judges the first cycles after en (rows function,
-       startup_settle); the logic bench (third milestone).
+       startup_settle); ``logic`` (row logic_bench), case reset_first_word and every direct write of the
+       other cases, with the codes at the outputs and no q16 edge.
    * - R8
      - The sequencer has no reset, so every flop starts unknown.
      - serious
      - rst_n clears both clock domains and is released synchronously in each.
-     - Icarus reset test (third milestone).
+     - ``logic``, the Icarus reset test with every other input unknown and q16 held still (row logic_reset),
+       and the reset values in case reset_first_word (row logic_bench).
    * - R9
      - The CPU budget was too small for the chain.
      - serious
@@ -117,21 +122,24 @@ list of open items (``signoff/pending``) until then.
      - serious
      - The legality rule covers ring code, divide and gap together at every step: gaps shorten before any
        period reduction and lengthen only after ring and divider reach their targets.
-     - Logic bench assertion (third milestone, pending).
+     - ``logic`` (row logic_bench): the monitor at every q16 edge in every case, and cases order and
+       acknowledged. The planted fault gap_before_period, a longer gap applied first, fails that row.
    * - S3
      - The word transfer has no acknowledge. A second word can overwrite the shadow register while q16 copies
        it, and two toggles within one q16 period cancel.
      - serious
      - An acknowledge toggle returns, the shadow register holds until it arrives, a word loaded meanwhile is
        refused with a status flag, and a pending request is cancelled when en falls.
-     - Logic bench (third milestone, pending).
+     - ``logic`` (row logic_bench), cases acknowledged, word_before_acknowledge, stop_restart and
+       cancel_on_en_falling, and the second words of random_words.
    * - S4
      - After reset the q16-domain registers stay in reset while q16 is stopped, so the first word loaded with
        en low is lost and the ring starts at the slowest code.
      - serious
-     - The running registers' reset is released in the port domain, they have a write path while q16 is
-       stopped, and en rises only after the decoded codes have settled.
-     - Logic bench with q16 stopped while en is low (third milestone, pending).
+     - Direct registers in the port domain take a word loaded while q16 is stopped and drive the outputs until
+       the q16 domain has copied them after the start. en rises one sclk edge after the decoded codes.
+     - ``logic`` (row logic_bench), case reset_first_word: q16 stopped from reset to en, the first word at the
+       outputs with no q16 edge, en one sclk edge later.
    * - R14
      - A clean-clone CI run of the first cut took 376 CPU-minutes on 8 cores, so a 2-core machine would need
        about 190 minutes against CI's 120. The frequency bench at slow was one serial command of 41 minutes.

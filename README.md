@@ -18,7 +18,7 @@ ends at its own clock edge, no new phase starts, and only then is the output sta
    thermometer code,  |        glitch-free mux        |    reset-dominant delay  |  4 cap_cmim, 2 clamp pairs  (0 to vt)
    2-bit fine trim    |            |  q2 -------------+    paths, long taps,     |
                       +--- run ----+-----------------------synchronous stop -----+-> [output_park] (park control on vt)
-                                   +--> q16 (for the sequencer, not built yet)
+                                   +--> q16 (clocks the sequencer, rtl/, which the chain does not run yet)
 ```
 
 ## Results
@@ -53,7 +53,8 @@ not set it.
 | Overlap from power-up to settling | 0 ps | 0 ps | every corner | extracted stage | chain |
 | Model frequency against transistors | 5 % or less | not built | | | frequency |
 | Period jitter at 350 MHz (stretch) | 2 ps rms or less | not built | | | frequency |
-| Sequencer bench, reset test, flow | | not built | | | logic, flow |
+| Sequencer bench failures, unknown outputs after reset | 0 | not in a CI run yet (0 and 0 from `make logic`) | tt | RTL | logic |
+| Sequencer flow: slack and routing violations | | not built | | | flow |
 
 The output stage is drawn by `layout/output_stage.py` on the kit's PCells, 150 x 58.8 um, with zero DRC errors and
 an LVS match in the same run:
@@ -100,7 +101,8 @@ make setup test    # tests of the measurement code
 
 `make layout` draws the output stage into build/gds and extracts it (signoff extract, then its fingers merged per
 device). `make signoff` runs both sign-off configurations (about 30 minutes on 8 cores), and `make frequency`,
-`make outputs`, `make chain`, `make restart` or `make powerup` one bench at the typical corner. `bash .ci/run` is
+`make outputs`, `make chain`, `make restart`, `make powerup` or `make logic` one bench at the typical corner. The
+logic bench needs Icarus Verilog (iverilog and vvp), which CI installs when it is missing. `bash .ci/run` is
 what CI runs: the tests, the layout, every sign-off configuration in signoff/ and the list of open items.
 
 ## Ports
@@ -121,15 +123,17 @@ what CI runs: the tests, the layout, every sign-off configuration in signoff/ an
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file: ring_oscillator, divider, nonoverlap, output_park, output_stage (with balance and driver), the top level anaphix and the shared gates |
+| rtl/ | The sequencer in SystemVerilog, its legality table, and in bench/ its testbench and reset test |
 | layout/ | The drawing script of the output stage, the finger merge of its extracted netlist and the picture script |
 | benches/ | The plain ngspice decks: outputs, powerup and stage |
-| anaphix/ | The Python that drives the command benches (frequency, chain, restart) and measures the waveforms |
+| anaphix/ | The Python that drives the command benches (frequency, chain, restart, logic) and measures the waveforms |
 | signoff/ | anaphix.toml (benches and the project's own rows), output_stage.toml (the drawn stage), the locked limits and the open items |
 | tests/ | Tests of the measurement code, their input files (cases/) and the planted faults (faults/) |
-| doc/ | Design review, design notes, the sequencer's rules and the plots |
+| doc/ | Design review, design notes, the sequencer's design and the plots |
 
 ## Open items
 
-The output stage is drawn and extracted, and the other blocks are schematic transistors. The Python model, the
-sequencer with its logic bench and flow, and the datasheet come later. Every row and part not yet met or built
+The output stage is drawn and extracted, and the other blocks are schematic transistors. The sequencer and its
+logic bench are written, but the chain does not run the sequencer yet. The Python model, the sequencer's flow and
+the datasheet come later. Every row and part not yet met or built
 stands in `signoff/pending`, which CI prints.
