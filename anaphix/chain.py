@@ -121,7 +121,7 @@ cq16 q16 0 20f
 def enable_expected():
     """When the host's first word raises en: reset released, twelve bits and load shifted, then the edges after
     load."""
-    return cosim.RESET_RELEASE + (13 + cosim.EDGES_AFTER_LOAD) * cosim.PORT_PERIOD
+    return cosim.RESET_RELEASE + (cosim.EDGES_BEFORE_WORD + 13 + cosim.EDGES_AFTER_LOAD) * cosim.PORT_PERIOD
 
 
 def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
