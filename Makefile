@@ -39,5 +39,14 @@ signoff: layout
 frequency outputs chain restart powerup:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
 
+# the sequencer's OpenROAD flow, from rtl/ to the routed layout, with its slack and violations
+.PHONY: flow flow-picture
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/sim-flow
+
+# the sequencer's routed layout in doc/, from a flow run of its own in build/flow
+flow-picture:
+	$(PYTHON) -m anaphix.flow --work build/flow --picture doc/sequencer_layout.png
+
 clean:
 	rm -rf build
