@@ -166,7 +166,8 @@ fanout violation.
    * - Wire
      - 16.7 mm, on Metal2 to Metal4
    * - CPU time of the whole run
-     - 138.8 s (user 125.9 s, sys 12.8 s)
+     - 138.8 s (user 125.9 s, sys 12.8 s). A second run gave the same figures in 148.4 s of CPU, on a machine
+       shared with other runs
 
 .. image:: sequencer_layout.png
    :alt: The routed sequencer
