@@ -12,14 +12,14 @@ INCLUDE = "rtl"
 RESET_RELEASE = 3e-9     # after vdd is up
 PORT_PERIOD = 1e-9       # sclk while a word is shifted in
 EDGES_BEFORE_WORD = 2    # sclk edges that release the port domain from reset
-EDGES_AFTER_LOAD = 3     # sclk edges after load, for en and the acknowledge
+EDGES_AFTER_LOAD = 1     # sclk edges from load to en
 OUTPUTS = [*(f"sel{k}" for k in range(1, 16)), "trim1", "trim2", "trim3", "div0", "div1", "gap0", "gap1", "gap2"]
 
 
 @dataclass(frozen=True)
 class Word:
-    """A control word, and when the host loads it: at once after the previous one, or after q16 rising edges
-    counted from the previous load, plus an offset."""
+    """A control word, and when the host loads it: once the sequencer is not busy, after q16 rising edges and an
+    offset, all counted from the end of the previous word."""
     enable: int
     code: int
     ratio: int
@@ -35,15 +35,17 @@ class Word:
 
 
 def host(words):
-    """A Verilog module with the sequencer and a host that resets it and loads words. Its ports are scalars, in
-    the order that the d_cosim instance lists its vectors, and the codes leave it inverted for the drivers."""
+    """A Verilog module with the sequencer and a host that resets it and loads words on a free-running sclk. Its
+    ports are scalars, in the order that the d_cosim instance lists its vectors, and the codes leave it inverted
+    for the drivers."""
     half = PORT_PERIOD / 2 * 1e9
     sends = []
     for word in words:
+        sends.append("        wait (!busy);")
         if word.q16_edges:
             sends.append(f"        repeat ({word.q16_edges}) @(posedge q16);")
-            if word.offset:
-                sends.append(f"        #{word.offset * 1e9:.4f};")
+        if word.offset:
+            sends.append(f"        #{word.offset * 1e9:.4f};")
         sends.append(f"        send(12'h{word.bits():03x});")
     outputs = ", ".join(f"output {name}_n" for name in ["en", *OUTPUTS]) + ", output busy, output refused"
     assigns = "\n".join(f"    assign {name}_n = ready & ~{bus}[{index}];" for name, bus, index in _bits())
@@ -65,34 +67,31 @@ module chain_logic(input q16, input run, {outputs});
     assign en_n = ready & ~en;
 {assigns}
 
-    task tick;
-        begin
-            #{half:.4f} sclk = 1'b1;
-            #{half:.4f} sclk = 1'b0;
-        end
-    endtask
+    initial #0.1 ready = 1'b1;
 
+    // port clock from reset release on
+    initial begin
+        #{RESET_RELEASE * 1e9:.4f};
+        forever #{half:.4f} sclk = ~sclk;
+    end
+
+    // sdi and load change on falling sclk
     task send(input [11:0] word);
         integer k;
         begin
             for (k = 11; k >= 0; k = k - 1) begin
-                sdi = word[k];
-                tick;
+                @(negedge sclk) sdi = word[k];
             end
-            load = 1'b1;
-            tick;
-            load = 1'b0;
-            repeat ({EDGES_AFTER_LOAD}) tick;
+            @(negedge sclk) load = 1'b1;
+            @(negedge sclk) load = 1'b0;
         end
     endtask
-
-    initial #0.1 ready = 1'b1;
 
     // a falling rst_n, so that the asynchronous reset acts
     initial begin
         #0.05 rst_n = 1'b0;
         #{RESET_RELEASE * 1e9 - 0.05:.4f} rst_n = 1'b1;
-        repeat ({EDGES_BEFORE_WORD}) tick;
+        repeat ({EDGES_BEFORE_WORD}) @(posedge sclk);
 {chr(10).join(sends)}
     end
 endmodule

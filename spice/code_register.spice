@@ -7,10 +7,10 @@
 
 * open window
 * The latches open for about three slow inverter delays after q16 falls, half a q16 period after the
-* sequencer's codes moved, so they take a settled code and a decoder glitch never reaches the ring. q16 falls
-* a divider delay after a rising ring edge, while the wave is in the fixed loop and every element holds the
-* level of the previous half period. While the ring is stopped (run low) they stay open, so a word written
-* with en low reaches the ring with no q16 edge.
+* sequencer moved its codes on q16 rising, so they take a settled code and a decoder glitch never reaches the
+* ring. q16 falls a divider delay after a rising ring edge, so a code reaches the ring at the same phase of
+* its wave in every period. While the ring is stopped (run low) they stay open, so a word written with en low
+* reaches the ring with no q16 edge.
 xdelay1 q16 late1 vdd vss inv wn=0.36u wp=0.5u l=0.5u
 xdelay2 late1 late2 vdd vss inv wn=0.36u wp=0.5u l=0.5u
 xdelay3 late2 lateb vdd vss inv wn=0.36u wp=0.5u l=0.5u
