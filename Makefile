@@ -48,5 +48,15 @@ flow:
 flow-picture:
 	$(PYTHON) -m anaphix.flow --work build/flow --picture doc/sequencer_layout.png
 
+# the generated tables and plots of doc/datasheet.rst, from a sign-off run and the model's tables (MODEL= leaves
+# the model's columns out, and the tables say so)
+RUN ?= build/signoff/anaphix
+LABEL ?= sign-off run in $(RUN)
+MODEL ?= doc/model
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m anaphix.datasheet --run $(RUN) --label "$(LABEL)" $(if $(MODEL),--model $(MODEL),--no-model) --out doc/datasheet
+
 clean:
 	rm -rf build

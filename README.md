@@ -5,6 +5,10 @@ nanoelectrode sensor. It makes PhiT and PhiD, which never overlap, and their com
 350 MHz. Every output swings from 0 to vt, a rail that the sensor's board supplies at 0.7 to 1.2 V, into 1 nH with
 0.6 ohm in series and 1 pF. The core runs from vdd (1.08 to 1.32 V, sg13_lv devices, 0 to 85 C).
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is for users of the IP: its ports, the control word, the
+operating conditions, and every row's worst figure, code tables and plots from a sign-off run. `make datasheet
+RUN=build/signoff/anaphix LABEL="..."` writes its generated part (doc/datasheet/) from such a run.
+
 The pull-up PMOS of every output has its gate AC-coupled through a cap_cmim and clamped at vt by a cross-coupled
 PMOS pair, so its overdrive is the same at any vt. A park state holds every coupled gate at vt and the complements
 high while en is low or vdd is absent. A falling en stops the circuit at a phase boundary: the phase in progress
