@@ -54,14 +54,20 @@ Shortest gap 600 ps instead of 250 ps
    1 enters it straight from the phase.
 
 Gap code 3 races the clock at slow
-   At slow, 350 MHz and vt 0.7 V, gap code 3 (about 1.1 ns against a half period of 1.43 ns) ends PhiD's gap
-   just as clk rises. dnand fires, clkb cuts it 250 ps later, and PhiT starts before the reset of PhiD's path
-   has reached ddone, so PhiT is cut too and starts again. With the extracted output stage the two runts
-   overlap by 139 ps at the loads (CI run, row gap_codes_overlap); with the stage's schematic they did not, and
-   the first cut's runs did not either, so the outcome of this race moves with small timing changes. Code 3 is
-   above the legality limit at /2 near 350 MHz, and the sequencer will refuse it. The generator itself should
-   still never overlap, and the fix we intend is to couple each phase NAND directly to the other's output, so
-   that a phase that has started blocks the other at once. Until then the row stands on the list of open items.
+   At slow, 350 MHz and vt 0.7 V, gap code 3 (about 1.1 ns against a half period of 1.43 ns) ended PhiD's gap
+   just as clk rose. dnand fired, clkb cut it 250 ps later, and PhiT started before the reset of PhiD's path
+   had reached ddone, so PhiT was cut too and started again. With the extracted output stage the two runts
+   overlapped by 139 ps at the loads (CI run of the second milestone, row gap_codes_overlap). Code 3 is above
+   the legality limit at /2 near 350 MHz and the sequencer refuses it, but the generator itself must never
+   overlap.
+
+   The fix couples each phase NAND directly to the other's output (two NAND4 gates in place of the NAND3s),
+   so a phase that has started blocks the other within one gate delay, whatever its delay path still shows.
+   ``signoff sim`` of the outputs bench at gap codes 0 to 5, 350 MHz and vt 0.7 V at every corner (and at 0 and
+   85 C at slow) then read 0 ps of overlap in every run, and 0 ps in all 40 mismatch samples at code 3, slow
+   and 0 C. The illegal codes still give periods without one pulse per phase, as before. The fourth series
+   device slows the start of a phase, which lengthens the shortest gap at slow and 0 C from 262 to 325 ps
+   (nominal sample, same run), on the safe side of the gap row.
 
 First PhiT after en is long
    At slow, 60 MHz, /8 and gap code 6 the chain's first PhiT after en lasts 8.5 ns at 10 % of vt, and every
@@ -166,6 +172,32 @@ Merged fingers in the extracted netlist
 
 Benches
 -------
+
+Operating point of the outputs deck failed at fast
+   With the NAND4 core, the outputs deck at fast, 0 C, vt 0.7 V and gap code 0 failed its operating point
+   (source stepping and the transient operating point both gave up). With clk low and en low the stop latches
+   of the generator hold either state in DC (idle with dgo low, or running with dgo high), so Newton has two
+   answers to choose from. The outputs and power-up decks now give ``.nodeset`` of the generator's idle node
+   at vdd, and the same run then converged by source stepping. The chain and restart benches ramp vdd from 0 V
+   and need no hint.
+
+The sequencer in ngspice
+   The chain runs the sequencer in Icarus through ``d_cosim``, with a host module that resets it and shifts
+   the words in (anaphix/cosim.py). Three things cost time. ``d_cosim`` delays every output by 1 ns unless the
+   model sets ``delay``, so the first runs saw en and the codes late; it is now 10 ps. It starts every output
+   at 0 and passes only changes, so a constant 1 (en low means en_n high) never reached the analog side; the
+   host gates its outputs with a ready bit that rises at 0.1 ns. And a register whose reset is declared as an
+   initial value sees no falling edge, so the host drives rst_n high and then low at 50 ps.
+
+   Any XSPICE element in a deck with clocked sources or the LC loads makes ngspice take 1.5 to 1.8 times as
+   many time points, even an ``adc_bridge`` that reads a constant source: the outputs deck went from 755 to
+   1354 points and the whole circuit at typical and 350 MHz from 2256 to 3358, with the same time-step cap.
+   Neither trtol nor the output step moved it. The whole-circuit runs pay this for the sequencer (see CPU
+   budget).
+
+   The host shifts the word at 1 GHz. The logic simulation has no delays, so only the order of events counts,
+   and the flow closes the port's timing at 50 MHz. At 50 MHz the first word would take 260 ns, and every ns
+   before en costs about 3 s of CPU in the whole circuit, although nothing moves.
 
 Frequency bench too slow for CI
    The first sweep took about 62 CPU-minutes for the 64 codes of one corner. Three things cost it: the whole
