@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anaphix.toml
 
-.PHONY: all setup test main gds layout picture signoff frequency outputs chain restart powerup clean
+.PHONY: all setup test main gds layout picture signoff model frequency trim outputs chain restart powerup clean
 
 all: test signoff
 
@@ -35,8 +35,16 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/output_stage.toml
 
+# the model's table of each corner (doc/model) and the sequencer's legality table (rtl/legality.svh), from the
+# frequency bench's model.json of every corner of a sign-off run
+MODEL_RUNS ?= $(wildcard build/signoff/anaphix/spec/frequency/*/model.json)
+
+model:
+	$(PYTHON) -m anaphix.model table doc/model $(MODEL_RUNS)
+	$(PYTHON) -m anaphix.legality doc/model rtl/legality.svh
+
 # one bench at the typical corner, while designing
-frequency outputs chain restart powerup:
+frequency trim outputs chain restart powerup:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
 
 clean:

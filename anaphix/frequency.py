@@ -1,10 +1,12 @@
-"""Frequency bench: the ring at every code, loaded by the divider, and the output frequency plan it gives."""
+"""Frequency bench: the ring at every code, loaded by the divider, the output frequency plan it gives, and the model
+fitted from a few of those codes, with its gap and jitter parts."""
 
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import codes, ngspice
+from . import characterise, codes, model, ngspice, waveform
 
 START = 100e-12          # en rises here
 FIRST_STEP = 5e-12       # largest time step at code 0, before its period is known
@@ -17,6 +19,13 @@ LEAD = 0.3e-9            # from en to the first falling edge of ring, with room
 MARGIN = 1.05            # a run lasts this many estimated periods after the lead
 TRIES = 3                # longer runs for a code whose edges were not all seen
 LOW_BAND, HIGH_BAND = 30.0, 350.0
+FIT_CODES = (0, 1, 2, 3, 4, 60, 61, 62, 63)
+# Once the model is fitted it predicts every other period to well under 1 %, so those runs end 2 % past the
+# predicted second falling edge, and a third past the first edge's delay from en at code 0.
+FITTED_MARGIN = 1.02
+LEAD_MARGIN = 1.3
+SESSIONS_PER_WORKER = 2
+JITTER_AT = 350e6
 
 
 def _cores():
@@ -29,13 +38,14 @@ def _cores():
 WORKERS = min(4, _cores())
 
 
-def period_measures(half, divider=False):
+def period_measures(half, divider=False, suffix=""):
     """Control lines that print period, from the first to the second falling crossing of ring, and with divider
-    q2period, from the first to the second rising crossing of tap2."""
-    lines = [f"meas tran first when v(ring)={half} fall=1",
-             f"meas tran second when v(ring)={half} fall=2",
-             "let period = second - first",
-             "print period"]
+    q2period, from the first to the second rising crossing of tap2. suffix goes on every name, so that the runs
+    of a session keep their own."""
+    lines = [f"meas tran first{suffix} when v(ring)={half} fall=1",
+             f"meas tran second{suffix} when v(ring)={half} fall=2",
+             f"let period{suffix} = second{suffix} - first{suffix}",
+             f"print period{suffix}"]
     if divider:
         lines += [f"meas tran q2first when v(tap2)={half} rise=1",
                   f"meas tran q2second when v(tap2)={half} rise=2",
@@ -44,15 +54,13 @@ def period_measures(half, divider=False):
     return "\n".join(lines)
 
 
-def ring_deck(code, stop, vdd, divider=False, step=FIRST_STEP):
-    """The ring at one code, loaded by the divider's first stage, from en to stop with time steps of at most step.
-    With divider, the period of that stage's output is measured too."""
-    levels = codes.ring_levels(code)
-    body = f"""
+def ring_circuit(code):
+    """The ring at one code, loaded by the divider's first stage, with en rising at START."""
+    return f"""
 vdd vdd 0 {{vdd}}
 ven en_src 0 pulse 0 {{vdd}} {START} 50p 50p 1 2
 ren en_src en 100
-{codes.sources(levels)}
+{codes.sources(codes.ring_levels(code))}
 xring en {' '.join(f'sel{k}' for k in range(1, 16))} trim1 trim2 trim3 ring vdd 0 ring_oscillator
 * the divider's first stage as in its own netlist: reset inverter, toggle stage and tap inverter
 xenb en enb vdd 0 inv wn=1u wp=2u
@@ -62,6 +70,13 @@ xwire tap2 0 cparasitic c=2f
 * Source stepping finds the same operating point in far fewer iterations than gmin stepping (302 against 1736
 * at code 63, fast).
 .option gminsteps=0
+"""
+
+
+def ring_deck(code, stop, vdd, divider=False, step=FIRST_STEP):
+    """The ring at one code from en to stop with time steps of at most step. With divider, the period of the
+    divider stage's output is measured too."""
+    body = f"""{ring_circuit(code)}
 .control
 save v(ring) v(tap2)
 tran {step:.4g} {stop:.4g}
@@ -71,23 +86,72 @@ tran {step:.4g} {stop:.4g}
     return ngspice.deck(f"ring oscillator at code {code}", body)
 
 
-def ring_period(code, guess, vdd, divider=False, step=FIRST_STEP):
-    """Period from the first to the second falling edge of ring, and with divider the period of the first divider
-    stage from its first to its second rising edge. The first lap after en already has the steady period, because
-    every node starts from a rail. guess is the expected ring period, and a run too short for the edges is
+def session_deck(runs, vdd, step):
+    """Several codes in one ngspice session, each a full transient from en to its own stop. runs holds (code,
+    stop) pairs. Between runs the control sources are altered, so the kit and the netlist load once."""
+    lines, levels = [], codes.ring_levels(runs[0][0])
+    for code, stop in runs:
+        wanted = codes.ring_levels(code)
+        lines += [f"alter v{node} dc = {level * vdd:.6g}" for node, level in wanted.items() if level != levels[node]]
+        levels = wanted
+        lines += [f"tran {step:.4g} {stop:.4g}", period_measures(f"{vdd / 2:.4g}", suffix=code), "destroy all"]
+    body = f"""{ring_circuit(runs[0][0])}
+.control
+save v(ring)
+{chr(10).join(lines)}
+.endc
+"""
+    return ngspice.deck(f"ring oscillator at codes {', '.join(str(code) for code, _ in runs)}", body)
+
+
+def ring_run(code, stop, vdd, divider=False, step=FIRST_STEP):
+    """first, the first falling edge of ring after en, and period, from there to the second one, from a run that
+    ends at stop, and with divider q2period, the period of the divider stage. A run too short for the edges is
     repeated longer."""
-    stop = START + LEAD + (3.5 if divider else MARGIN) * guess
-    names = ["period", "q2period"] if divider else ["period"]
+    names = ["first", "period", "q2period"] if divider else ["first", "period"]
     for attempt in range(TRIES):
         try:
             log = ngspice.run(ring_deck(code, stop, vdd, divider, step), f"ring_code{code:02d}")
-            found = ngspice.values(log, names)
-            return (found["period"], found["q2period"]) if divider else found["period"]
+            return ngspice.values(log, names)
         except ngspice.SimulationError as error:
             if "meas" not in str(error) or attempt == TRIES - 1:
                 raise
             stop = START + 2 * (stop - START)
     raise AssertionError("unreachable")
+
+
+def ring_period(code, guess, vdd, divider=False, step=FIRST_STEP):
+    """Period from the first to the second falling edge of ring, and with divider the period of the first divider
+    stage from its first to its second rising edge. The first lap after en already has the steady period, because
+    every node starts from a rail. guess is the expected ring period."""
+    found = ring_run(code, START + LEAD + (3.5 if divider else MARGIN) * guess, vdd, divider, step)
+    return (found["period"], found["q2period"]) if divider else found["period"]
+
+
+def session(runs, vdd, step, name):
+    """Periods by code of a session of (code, stop) runs. A code that the session did not measure, where a run was
+    too short say, runs again alone from twice its length."""
+    try:
+        log = ngspice.run(session_deck(runs, vdd, step), name)
+    except ngspice.SimulationError as error:
+        if error.log is None:
+            raise
+        log = error.log
+    found = {}
+    for code, stop in runs:
+        try:
+            found[code] = ngspice.values(log, [f"period{code}"])[f"period{code}"]
+        except ngspice.SimulationError:
+            found[code] = ring_run(code, START + 2 * (stop - START), vdd, step=step)["period"]
+    return found
+
+
+def sessions(runs, count):
+    """runs (code, stop) shared out into at most count sessions of about equal simulated time, longest first."""
+    groups = [[] for _ in range(max(1, min(count, len(runs))))]
+    for run in sorted(runs, key=lambda run: (-run[1], run[0])):
+        min(groups, key=lambda group: sum(stop for _, stop in group)).append(run)
+    return sorted(groups, key=lambda group: -sum(stop for _, stop in group))
 
 
 def time_step(known):
@@ -146,41 +210,87 @@ def divider_errors(ring, q2):
     return int(not abs(q2 / ring - 2) <= 0.02)
 
 
-def sweep(vdd, workers=WORKERS):
-    """Ring frequency in MHz at every code, fastest code first, and the divider's errors at code 0.
-    Codes 0 and 63 run first, then the others in parallel, each as long as an estimate between those two."""
-    first, last = codes.CODES[0], codes.CODES[-1]
-    periods = {}
-    periods[first], q2 = ring_period(first, FIRST_GUESS, vdd, divider=True)
-    errors = divider_errors(periods[first], q2)
-    step = time_step(periods)
-    periods[last] = ring_period(last, estimate(last, periods), vdd, step=step)
+def sweep(vdd, workers=WORKERS, beside=()):
+    """Ring period at every code (seconds, by code), the divider's errors at code 0, and the results of the
+    callables in beside, which get the code 0 period and run on the same workers.
 
-    # longest runs first, so no worker is left with one at the end
-    rest = sorted((code for code in codes.CODES if code not in periods), key=lambda code: (-estimate(code, periods), code))
-    guesses = {code: estimate(code, periods) for code in rest}
+    Code 0 runs first, with the divider, for the time step and the delay of the first edge. The other codes of the
+    model fit follow in sessions, each run as long as an estimate from code 0, and then the remaining codes, each
+    as long as the fitted model predicts."""
     pool = ThreadPoolExecutor(max(1, workers))
     try:
-        periods |= dict(zip(rest, pool.map(lambda code: ring_period(code, guesses[code], vdd, step=step), rest)))
+        zero = ring_run(codes.CODES[0], START + LEAD + 3.5 * FIRST_GUESS, vdd, divider=True)
+        periods = {codes.CODES[0]: zero["period"]}
+        errors = divider_errors(zero["period"], zero["q2period"])
+        step = time_step(periods)
+        lead = LEAD_MARGIN * (zero["first"] - START)
+
+        fit = [(code, START + lead + MARGIN * estimate(code, periods)) for code in FIT_CODES if code not in periods]
+        fit_jobs = _submit(pool, fit, vdd, step, workers, "fit")
+        side = [pool.submit(job, zero["period"]) for job in beside]
+        periods |= _collect(fit_jobs)
+
+        ring = model.fit_ring({code: periods[code] for code in FIT_CODES})
+        rest = [(code, START + lead + FITTED_MARGIN * ring.period(code)) for code in codes.CODES if code not in periods]
+        periods |= _collect(_submit(pool, rest, vdd, step, SESSIONS_PER_WORKER * workers, "rest"))
+        return periods, errors, [job.result() for job in side]
     finally:
         pool.shutdown(cancel_futures=True)
-    return [1e-6 / periods[code] for code in codes.CODES], errors
+
+
+def _submit(pool, runs, vdd, step, count, name):
+    return [pool.submit(session, group, vdd, step, f"ring_{name}{index}") for index, group in enumerate(sessions(runs, count))]
+
+
+def _collect(jobs):
+    found = {}
+    for job in jobs:
+        found |= job.result()
+    return found
+
+
+def model_figures(fitted, periods):
+    """model_error_pct over every code and ratio against the periods (seconds, by code), and period_jitter_ps at
+    the code and ratio nearest JITTER_AT, with that setting."""
+    measured = {(code, ratio): 1 / (ratio * periods[code]) for code in codes.CODES for ratio in codes.RATIOS}
+    setting = model.nearest_setting(JITTER_AT, measured)
+    figures = {"model_error_pct": model.worst_error(fitted.frequencies(), measured),
+               "period_jitter_ps": fitted.jitter(*setting) * 1e12}
+    return figures, setting, measured[setting]
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd, vt, temp = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VT", "TEMP"))
+    corner = os.environ["SIGNOFF_CORNER"]
     _, _, folder = ngspice.signoff_files()
-    ring_mhz, errors = sweep(vdd)
+    periods, errors, (gaps, (stage, buffers)) = sweep(vdd, beside=(lambda period: characterise.gap_run(vdd, vt, period),
+                                                                    lambda period: characterise.noise_run(vdd)))
+    ring_mhz = [1e-6 / periods[code] for code in codes.CODES]
     with open(folder / "codes.csv", "w") as table:
         table.write("code,ring_mhz\n" + "".join(f"{code},{f:.4f}\n" for code, f in enumerate(ring_mhz)))
-    for name, value in (output_plan(ring_mhz) | {"divider_errors": errors}).items():
+
+    fitted = model.Model(corner, vdd, vt, temp, model.fit_ring({code: periods[code] for code in FIT_CODES}),
+                         model.fit_gaps(*gaps), stage, tuple(buffers))
+    figures, (code, ratio), frequency = model_figures(fitted, periods)
+    record = {"model": fitted.to_dict(), "fit_codes": list(FIT_CODES),
+              "ring_period_s": {str(key): value for key, value in periods.items()},
+              "gap_core_s": {str(key): value for key, value in gaps[0].items()},
+              "gap_loads_s": {str(key): value for key, value in gaps[1].items()},
+              "jitter_setting": {"code": code, "ratio": ratio, "frequency_hz": frequency}, "figures": figures}
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    for name, value in (output_plan(ring_mhz) | {"divider_errors": errors} | figures).items():
         print(f"{name} = {value:.6g}")
+    print(f"model: ring fitted at codes {', '.join(map(str, FIT_CODES))} and compared at every code and ratio; gap taps "
+          f"and the output stage offset from one run of the non-overlap generator and the output stage at vt {vt:g} V")
+    print(f"period jitter at ring code {code} and /{ratio} ({frequency / 1e6:.1f} MHz) is an estimate from .noise of one ring "
+          "stage and the ring's output buffers, since ngspice has no periodic noise analysis and its devices are silent in transient")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, KeyError) as error:
+    except (ngspice.SimulationError, model.ModelError, waveform.MeasurementError, KeyError) as error:
         print(f"frequency: {error!r}", file=sys.stderr)
         sys.exit(1)

@@ -13,7 +13,11 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.MULTILINE)
 
 
 class SimulationError(Exception):
-    """ngspice stopped, or reported an error or a failed measure."""
+    """ngspice stopped, or reported an error or a failed measure. log holds the run's log where there was one."""
+
+    def __init__(self, message, log=None):
+        super().__init__(message)
+        self.log = log
 
 
 def signoff_files():
@@ -43,7 +47,7 @@ def run(text, name):
     if done.returncode != 0 or found:
         reason = log[log.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() if found else ""
         reason = reason or f"exit code {done.returncode}"
-        raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}")
+        raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}", log)
     return log
 
 

@@ -53,7 +53,7 @@ def test_a_failed_measure_is_named_and_retried_longer(folder, monkeypatch):
         runs.append(text)
         if len(runs) < 3:
             raise ngspice.SimulationError(f"{name}: meas tran second when v(ring)=0.54 rise=2 failed!")
-        return "period = 1.25e-09\n"
+        return "first = 2.5e-10\nperiod = 1.25e-09\n"
 
     monkeypatch.setattr(ngspice, "run", fake_run)
     monkeypatch.setattr(frequency, "ring_deck", lambda code, stop, vdd, divider=False, step=None: f"stop {stop:.4g}")
@@ -95,3 +95,21 @@ def test_ring_period_is_taken_between_falling_edges(folder):
 def test_a_run_that_stops_before_the_second_fall_fails(folder):
     with pytest.raises(ngspice.SimulationError, match="meas"):
         ngspice.run(ring_measure_deck("1.2n", divider=False), "short")
+
+
+def test_a_session_keeps_each_runs_own_measures(folder):
+    deck = ngspice.deck("two runs in one session", f"""
+vring ring 0 {RING}
+rring ring 0 1k
+.control
+tran 10p 1.5n
+{frequency.period_measures("0.5", suffix=1)}
+destroy all
+tran 10p 1.2n
+{frequency.period_measures("0.5", suffix=2)}
+.endc""")
+    with pytest.raises(ngspice.SimulationError, match="meas") as failed:
+        ngspice.run(deck, "session")
+    assert ngspice.values(failed.value.log, ["period1"])["period1"] == pytest.approx(1.0e-9, rel=1e-4)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.values(failed.value.log, ["period2"])
