@@ -13,6 +13,9 @@ TYPICAL_RING = 0.79e-9            # code 0 ring period at typical (frequency ben
 NOMINAL_TAPS = (0.26e-9, 0.35e-9, 0.5e-9, 0.7e-9, 1.0e-9, 1.4e-9)
 EN_AT = 0.5e-9
 EDGE = 50e-12
+# The output stage eats less of the gap at low vt, so the gap at the loads is longest at the bottom of the vt
+# range. The model and the legality table take it there.
+GAP_VT = 0.7
 LOADS = {"pt": "load_t", "pd": "load_d"}
 
 

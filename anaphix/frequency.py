@@ -260,7 +260,7 @@ def model_figures(fitted, periods):
 
 
 def main():
-    vdd, vt, temp = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VT", "TEMP"))
+    vdd, temp, vt = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), characterise.GAP_VT
     corner = os.environ["SIGNOFF_CORNER"]
     _, _, folder = ngspice.signoff_files()
     periods, errors, (gaps, (stage, buffers)) = sweep(vdd, beside=(lambda period: characterise.gap_run(vdd, vt, period),

@@ -1,28 +1,7 @@
 """Anaphix model: frequency, gap and period jitter at every ring, divide and gap code, from block simulations.
 
-A ring code has c coarse elements and f trim steps (code = 4 c + f). Each element adds four NAND delays to the
-period, and each trim step a switched NAND-input load on lead1, lag1 or lag2 of the fixed loop:
-
-    T(code) = T_fixed + c T_element + T_trim[f]                        T_trim[0] = 0
-    f_out   = 1 / (N T(code))                                           N = 2, 4, 8 or 16
-
-The gap at the loads (10 % of vt) is the non-overlap generator's own delay between its phases (D, at 50 % of vdd
-on pt and pd), plus the output stage's offset E, the mean over the characterised gaps of the load gap less D:
-
-    gap(g)  = D(g) + E                                                  g = 0 .. 5, the inverter chain's taps
-    gap(6)  = 2 T(code) + E,  gap(7) = 4 T(code) + E                    the long taps, timed by q2
-
-Period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent
-in transient. Each stage is biased at its switching threshold with its own load, and its output noise density S_v
-is integrated over a decade from its edge rate. Each edge then moves by the noise over its slew:
-
-    sigma_v^2 = integral of S_v df from f_edge to 10 f_edge            f_edge = slew / (2 pi vdd)
-    sigma_t   = sigma_v / slew                                          one rising and one falling edge per stage
-    sigma_T^2 = N (9 + 2 c) (sigma_rise^2 + sigma_fall^2)[ring stage]
-                + sum over the ring's output buffers of (sigma_rise^2 + sigma_fall^2)
-
-The ring's loop has 9 stages at code 0 and two more for every coarse element, and each stage switches twice a
-ring period. A buffer's edges count at both ends of the output period.
+Period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient.
 """
 
 import argparse
@@ -105,9 +84,9 @@ def worst_error(predicted, measured):
     if not measured or set(predicted) != set(measured):
         raise ModelError("the model and the transistors do not cover the same settings")
     keys = sorted(measured)
-    model = _checked([predicted[key] for key in keys], "model values")
-    circuit = _checked([measured[key] for key in keys], "transistor values")
-    return max(abs(value / reference - 1) for value, reference in zip(model, circuit)) * 100
+    values = _checked([predicted[key] for key in keys], "model values")
+    references = _checked([measured[key] for key in keys], "transistor values")
+    return max(abs(value / reference - 1) for value, reference in zip(values, references)) * 100
 
 
 # gap
@@ -153,7 +132,9 @@ class Stage:
 
 
 def edge_band(slew_rise, slew_fall, vdd):
-    """Frequencies between which a stage's noise is integrated: the edge rate and a decade above."""
+    """Frequencies between which a stage's noise is integrated: the edge rate and a decade above. Slower noise
+    builds up only in the steady state of the biased stage, whose gain a switching stage never reaches, and the
+    next stage hardly follows noise much faster than its own edges."""
     slew = float(np.mean(_checked([slew_rise, slew_fall, vdd], "slews and vdd")[:2]))
     low = slew / (2 * math.pi * vdd)
     return low, low * 10 ** BAND_DECADES
