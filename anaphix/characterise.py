@@ -73,11 +73,10 @@ def _pwl(steps, vdd, edge=EDGE):
 
 
 def gap_deck(schedule, vdd, vt):
-    bits = {name: [(moment, value) for moment, value in
-                   ((moment, codes.gap_bits(code)[index]) for moment, code in schedule.changes)]
+    # every gap input starts low, at code 0
+    bits = {name: [(moment, codes.gap_bits(code)[index]) for moment, code in schedule.changes[1:]]
             for index, name in enumerate(("gap2", "gap1", "gap0"))}
-    gap_sources = "\n".join(f"v{name} {name}_src 0 {_pwl([step for step in steps if step[0] > 0], vdd)}\n"
-                            f"r{name} {name}_src {name} 100" for name, steps in bits.items())
+    gap_sources = "\n".join(f"v{name} {name}_src 0 {_pwl(steps, vdd)}\nr{name} {name}_src {name} 100" for name, steps in bits.items())
     body = f"""
 vdd vdd 0 {vdd}
 vvt vt 0 {vt}

@@ -180,6 +180,36 @@ Frequency bench too slow for CI
    0.08 % at code 63 at every corner, where a fixed 20 ps read 3.1 % long at fast. A corner now takes about
    10 CPU-minutes and 5 minutes of wall time.
 
+Ring codes share ngspice sessions
+   Each ring code ran as its own ngspice process, and about 1.5 s of each went to loading the kit and expanding
+   the netlist, against 6 to 12 s for a whole run. The time step sat at its cap from en to the end, so the step
+   count follows the length of the run, and the cap is what the accuracy needs. The codes now run in sessions.
+   One process alters the control sources between codes, and each code is still a whole transient from en with
+   its own operating point. The codes of the model fit (0 to 4 and 60 to 63) run first, and the fitted model then
+   ends every other run 2 % past its predicted second edge, where it was 5 % past an interpolated one with a fixed
+   0.3 ns lead. The periods agreed with the single runs within 6 ppm at tt. A corner now starts 15 ngspice
+   processes instead of 64 (13 for the ring, the gap run and the noise run of the model) and simulates 2 to 8 %
+   fewer time points of the ring. Seven codes at tt as seven single runs and as one session, alternated three
+   times on one core, took 55, 75 and 55 s against 45, 51 and 37 s. The whole command's CPU time (user plus sys)
+   varied by up to 40 % between repeats on this shared machine, so the table gives each back-to-back pair as it
+   came. The new bench includes the model's gap and noise runs, about 30 to 45 s and 5 s a corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before, CPU-s
+        - After, CPU-s
+      * - tt
+        - 517, 393, 566
+        - 487, 447, 432
+      * - slow
+        - 539
+        - 495
+      * - fast
+        - 530
+        - 344
+
 Slow operating points
    ngspice's dynamic gmin stepping took 1700 to 1900 Newton iterations on the ring and on the outputs deck,
    about a quarter of an outputs run. With gminsteps=0 it goes straight to source stepping, which found the same

@@ -135,3 +135,46 @@ def test_a_garbled_spectrum_file_fails(tmp_path, text):
 def test_a_missing_spectrum_file_fails(tmp_path):
     with pytest.raises(waveform.MeasurementError):
         characterise.read_spectrum(tmp_path / "none.txt")
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    for name in ("HEADER", "NETLIST"):
+        (tmp_path / name.lower()).write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_thresholds_spectra_and_slews_in_ngspice(folder):
+    """Each stage is an ideal inverting gain into 1 kohm and 1 pF, whose output crosses 0.6 V at a known input, and
+    whose noise is that of the resistor. The driven copies are ramps of known slope."""
+    stages = {"ring": 0.4, "tap": 0.5, "buffer": 0.7}
+    lines = []
+    for name, threshold in stages.items():
+        lines += [f"v{name}_in {name}_in 0 dc 0.6 ac 1",
+                  f"b{name} {name}_gain 0 v = 0.6 - 1.5 * (v({name}_in) - {threshold})",
+                  f"r{name} {name}_gain {name}_out 1k",
+                  f"c{name} {name}_out 0 1p"]
+    lines += ["vedge_ring edge_ring 0 pwl(0 0 200p 0 300p 1.2 600p 1.2 800p 0)",
+              "vedge_tap edge_tap 0 pwl(0 1.2 200p 1.2 250p 0 600p 0 700p 1.2)",
+              "vedge_buffer edge_buffer 0 pwl(0 0 100p 0 400p 1.2 500p 1.2 550p 0)"]
+    body = "\n".join(lines) + f"""
+.control
+{characterise._thresholds(0.6, 1.2)}
+op
+print v(ring_out) v(tap_out) v(buffer_out)
+{characterise._spectra()}
+tran 1p 1n 0 1p
+{characterise._slews(1.2)}
+.endc"""
+    log = characterise.ngspice.run(characterise.ngspice.deck("stages with known answers", body), "stages")
+    found = characterise.ngspice.values(log, ["ring_threshold", "tap_threshold", "buffer_threshold"])
+    assert [found[f"{name}_threshold"] for name in stages] == pytest.approx(list(stages.values()), abs=1e-4)
+    slews = characterise.ngspice.values(log, [f"{name}_{edge}_slew" for name in stages for edge in ("rise", "fall")])
+    assert slews == pytest.approx({"ring_rise_slew": 1.2e10, "ring_fall_slew": 6e9, "tap_rise_slew": 1.2e10,
+                                   "tap_fall_slew": 2.4e10, "buffer_rise_slew": 4e9, "buffer_fall_slew": 2.4e10}, rel=1e-3)
+    frequency, density = characterise.read_spectrum(folder / "ring_noise.txt")
+    boltzmann, kelvin, pole = 1.380649e-23, 300.15, 1 / (2 * np.pi * 1e3 * 1e-12)
+    expected = boltzmann * kelvin / 1e-12 * 2 / np.pi * (np.arctan(1e9 / pole) - np.arctan(1e8 / pole))
+    assert model.band_noise(frequency, density, 1e8, 1e9) == pytest.approx(np.sqrt(expected), rel=2e-3)

@@ -51,8 +51,8 @@ not set it.
 | Whole circuit, errors, every corner | 0 | 0 | every corner, 60 and 350 MHz | extracted stage | chain |
 | Output cycles from en to settled | 4 or less | 1 | every corner | extracted stage | chain |
 | Overlap from power-up to settling | 0 ps | 0 ps | every corner | extracted stage | chain |
-| Model frequency against transistors | 5 % or less | not built | | | frequency |
-| Period jitter at 350 MHz (stretch) | 2 ps rms or less | not built | | | frequency |
+| Model frequency against transistors | 5 % or less | not in that run | | model | frequency |
+| Period jitter at 350 MHz (stretch) | 2 ps rms or less | not in that run | | model, from .noise | frequency |
 | Sequencer bench, reset test, flow | | not built | | | logic, flow |
 
 The output stage is drawn by `layout/output_stage.py` on the kit's PCells, 150 x 58.8 um, with zero DRC errors and
@@ -77,9 +77,13 @@ The project's own rows, for the design review's cases:
 | Periods without one pulse per phase, 350 MHz, gap codes 0 to 2 | 0 | 0 | every corner | extracted stage | outputs |
 | Overlap and pulses at 30 MHz, /16, gap codes 6 and 7 | 0 | 0 | every corner | extracted stage | outputs |
 | Divider at ring code 0 | 0 errors | 0 | every corner | schematic | frequency |
+| Largest step between ring codes 0 to 4, fraction of one element | 0.4 or less | not in that run | | model | trim |
 
 The missed row is a race at gap code 3, a code that is not legal at /2 near 350 MHz. It stands on the list of
-open items, and the design notes explain it.
+open items, and the design notes explain it. The model and the trim bench came after that run. Their figures from
+runs of the frequency and trim benches at each corner are in the Anaphix model document (Results, Trim steps):
+the model is within 0.27 % of the transistors at every code, ratio and corner, and the jitter estimate is 0.37 ps
+rms at worst (slow).
 
 The whole circuit at typical, 350 MHz and vt 1.2 V, from power-up through the park state and en (the main job,
 `make main`, with the extracted output stage):
@@ -100,7 +104,10 @@ make setup test    # tests of the measurement code
 
 `make layout` draws the output stage into build/gds and extracts it (signoff extract, then its fingers merged per
 device). `make signoff` runs both sign-off configurations (about 30 minutes on 8 cores), and `make frequency`,
-`make outputs`, `make chain`, `make restart` or `make powerup` one bench at the typical corner. `bash .ci/run` is
+`make trim`, `make outputs`, `make chain`, `make restart` or `make powerup` one bench at the typical corner.
+`make model` writes the model's table of each corner (doc/model) and the sequencer's legality table
+(rtl/legality.svh) from the frequency bench of a sign-off run, and `python3 -m anaphix.model pick --corner tt
+--frequency 350e6` prints the ring code and divide ratio for a frequency. `bash .ci/run` is
 what CI runs: the tests, the layout, every sign-off configuration in signoff/ and the list of open items.
 
 ## Ports
@@ -123,13 +130,14 @@ what CI runs: the tests, the layout, every sign-off configuration in signoff/ an
 | spice/ | One block a file: ring_oscillator, divider, nonoverlap, output_park, output_stage (with balance and driver), the top level anaphix and the shared gates |
 | layout/ | The drawing script of the output stage, the finger merge of its extracted netlist and the picture script |
 | benches/ | The plain ngspice decks: outputs, powerup and stage |
-| anaphix/ | The Python that drives the command benches (frequency, chain, restart) and measures the waveforms |
+| anaphix/ | The Python that drives the command benches (frequency, trim, chain, restart) and measures the waveforms, the model and the legality table's generator |
 | signoff/ | anaphix.toml (benches and the project's own rows), output_stage.toml (the drawn stage), the locked limits and the open items |
 | tests/ | Tests of the measurement code, their input files (cases/) and the planted faults (faults/) |
-| doc/ | Design review, design notes, the sequencer's rules and the plots |
+| doc/ | Design review, design notes, the model with its tables (doc/model), the sequencer's rules and the plots |
+| rtl/ | The sequencer's legality table, generated from the model tables |
 
 ## Open items
 
-The output stage is drawn and extracted, and the other blocks are schematic transistors. The Python model, the
-sequencer with its logic bench and flow, and the datasheet come later. Every row and part not yet met or built
+The output stage is drawn and extracted, and the other blocks are schematic transistors. The sequencer with its
+logic bench and flow, and the datasheet come later. Every row and part not yet met or built
 stands in `signoff/pending`, which CI prints.
