@@ -4,8 +4,8 @@ Anaphix model
 The model gives the output frequency, the gap and the period jitter of every ring code, divide ratio and gap code
 at each corner. Its parameters come from block simulations that the frequency bench makes at that corner, in the
 same command that simulates the ring at all 64 codes. The bench then compares the model with those 64 transistor
-runs (row model_frequency) and estimates the jitter at 350 MHz (stretch row jitter). The equations live in
-anaphix/model.py, and the gap and noise runs in anaphix/characterise.py.
+runs (row model_frequency) and estimates the jitter at 350 MHz (stretch row jitter). anaphix/model.py implements
+the equations below, and anaphix/characterise.py makes the gap and noise runs.
 
 Equations
 ---------
@@ -71,7 +71,8 @@ Results
 
 Each corner ran once outside CI as ``signoff sim signoff/anaphix.toml frequency --corner CORNER --out
 build/sim-frequency-CORNER``, with the ring, the divider and the non-overlap generator from their schematics and
-the output stage extracted. The worst model error is over all 64 codes at all four ratios, and since the
+the output stage extracted. The clean rerun of the fault check above made the frequency bench again at all three
+corners and printed the same figures. The worst model error is over all 64 codes at all four ratios, and since the
 ratio divides the model and the transistors alike, it is the worst error in the ring period.
 
 .. list-table::
@@ -218,5 +219,7 @@ Trim steps
 The trim bench runs codes 0 to 4 alone (about 23 s of CPU a corner) and prints the model's steps between them as
 fractions of one element (row trim_step, 0.4 or less). In its runs outside CI the largest step was 0.278 (tt),
 0.276 (slow) and 0.279 (fast), the smallest 0.219 to 0.221. The planted fault in tests/faults sizes the third
-trim load four times too wide. Applied to a copy of the project, the same bench read the largest step as 0.511,
-0.506 and 0.513 and the smallest as 0.040, 0.045 and 0.042.
+trim load four times too wide. Applied to a copy of the project by hand, the same bench read the largest step as
+0.511, 0.506 and 0.513 and the smallest as 0.040, 0.045 and 0.042. The sign-off's own fault check (signoff run
+--only faults) planted it too and saw trim_step fail at all three corners. We stopped that command during its
+clean rerun of the spec check, which would have run most of the sign-off.
