@@ -95,7 +95,7 @@ module sequencer (
     assign port_rst_n = port_reset[1];
 
     assign {word_en, word_code, word_div, word_gap} = shift;
-    assign word_legal = {1'b0, word_code} >= smallest_legal_code(word_div, word_gap);
+    assign word_legal = {1'b0, word_code} >= min_code(word_div, word_gap);
 
     assign stopped  = !enable && !run_sync[1];
     assign stopping = !enable && run_sync[1];

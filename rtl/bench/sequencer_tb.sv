@@ -63,7 +63,7 @@ module sequencer_tb;
     endfunction
 
     function automatic logic legal(input setting_t value);
-        return {1'b0, value.code} >= smallest_legal_code(value.div, value.gap);
+        return {1'b0, value.code} >= min_code(value.div, value.gap);
     endfunction
 
     // Codes at the outputs
@@ -389,16 +389,16 @@ module sequencer_tb;
         for (int divide = 0; divide < 4; divide++)
             for (int gap_code = 0; gap_code < 8; gap_code++) begin
                 if (gap_code > 0)
-                    expect_true(smallest_legal_code(divide, gap_code) >= smallest_legal_code(divide, gap_code - 1),
+                    expect_true(min_code(divide, gap_code) >= min_code(divide, gap_code - 1),
                                 $sformatf("/%0d: gap %0d legal below gap %0d", 2 << divide, gap_code, gap_code - 1));
                 if (divide > 0)
-                    expect_true(smallest_legal_code(divide, gap_code) <= smallest_legal_code(divide - 1, gap_code),
+                    expect_true(min_code(divide, gap_code) <= min_code(divide - 1, gap_code),
                                 $sformatf("gap %0d: /%0d needs a slower code than /%0d", gap_code, 2 << divide,
                                           1 << divide));
             end
-        expect_true(smallest_legal_code(2'b10, 3'd7) == 64, "/8 with gap 7 is legal");
-        expect_true(smallest_legal_code(2'b00, 3'd3) > 0, "/2 with gap 3 is legal at code 0");
-        expect_true(smallest_legal_code(2'b11, 3'd7) == 0, "/16 with gap 7 is not legal at code 0");
+        expect_true(min_code(2'b10, 3'd7) == 64, "/8 with gap 7 is legal");
+        expect_true(min_code(2'b00, 3'd3) > 0, "/2 with gap 3 is legal at code 0");
+        expect_true(min_code(2'b11, 3'd7) == 0, "/16 with gap 7 is not legal at code 0");
         end_case();
     endtask
 
