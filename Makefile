@@ -43,6 +43,10 @@ model:
 	$(PYTHON) -m anaphix.model table doc/model $(MODEL_RUNS)
 	$(PYTHON) -m anaphix.legality doc/model rtl/legality.svh
 
+# running changes through the sequencer at every corner, about an hour of CPU a corner, so outside CI
+changes: layout
+	signoff sim sweeps/changes.toml changes -j 3 --out build/changes
+
 # one bench at the typical corner, while designing (logic is the sequencer's testbench and reset test)
 frequency trim outputs chain restart powerup logic:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@

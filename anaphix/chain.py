@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, cosim, frequency, ngspice, waveform
+from . import codes, cosim, frequency, model, ngspice, waveform
 
 VT_RISE = (0.0, 1e-9)            # vt comes up first
 VDD_RISE = (1.5e-9, 2.5e-9)      # then vdd, with en low: parked
@@ -20,6 +20,8 @@ LONG_GAP_BELOW = 100e6           # the low range uses a long gap tap
 LONG_GAP = 6                     # two ring periods, timed by q2
 PARKED = 0.9                     # share of vt that the complement loads hold while parked
 TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
+MODEL_TABLES = "doc/model"        # the model's code tables, as a user picks a code
+STEP_CAP = 40e-12
 LOADS = ("lt", "ltb", "ld", "ldb")
 
 
@@ -28,51 +30,6 @@ def smallest_ratio(gap_code):
     period. The long gap codes 6 and 7 last 2 and 4 ring periods. The short taps are taken as legal from /2, which
     holds for code 0."""
     return max(codes.RATIOS[0], 4 * {6: 2, 7: 4}.get(gap_code, 0))
-
-
-def choose_ratio(fout, fastest, slowest, smallest=codes.RATIOS[0]):
-    """The smallest divide ratio from smallest on whose ring frequency lies in the ring's range, else the nearest
-    end."""
-    allowed = [ratio for ratio in codes.RATIOS if ratio >= smallest]
-    inside = [ratio for ratio in allowed if slowest <= fout * ratio <= fastest]
-    if inside:
-        return inside[0]
-    return allowed[0] if fout * allowed[0] > fastest else allowed[-1]
-
-
-def search(fout, ring_mhz_at, smallest=codes.RATIOS[0]):
-    """Ring code and ratio for fout on the monotonic code table, the ratio at least smallest and the code the one
-    whose ring frequency is nearest the target. ring_mhz_at(code) simulates one code. The period is close to
-    linear in the code, so after codes 0 and 63 each run takes the secant of the period through the last two runs,
-    kept inside the codes that are still open."""
-    known = {}
-
-    def at(code):
-        if code not in known:
-            known[code] = ring_mhz_at(code)
-        return known[code]
-
-    low, high = codes.CODES[0], codes.CODES[-1]
-    ratio = choose_ratio(fout / 1e6, at(low), at(high), smallest)
-    target = fout / 1e6 * ratio
-    if at(low) <= target:
-        return low, ratio, at(low)
-    if at(high) >= target:
-        return high, ratio, at(high)
-
-    recent = [low, high]
-    while high - low > 1:
-        before, last = recent[-2:]
-        slope = (1 / at(last) - 1 / at(before)) / (last - before)
-        guess = last + (1 / target - 1 / at(last)) / slope if slope > 0 else (low + high) / 2
-        code = min(max(round(guess), low + 1), high - 1)
-        recent.append(code)
-        if at(code) >= target:
-            low = code
-        else:
-            high = code
-    code = min((low, high), key=lambda code: abs(math.log(at(code) / target)))
-    return code, ratio, at(code)
 
 
 def ring_runs(vdd):
@@ -129,12 +86,12 @@ def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
     saved = " ".join([*(f"v(xdut.{name})" for name in ("ring", "clk", "q2", "q4", "q8")), "v(q16)", "v(en)", "v(vdd)",
                       *(f"v(load_{name[1:]})" for name in LOADS), "i(vvdd)", "i(vvt)"])
     body = f"""{circuit(code, ratio, gap_code, vt, vdd)}
-* The time step is capped at 20 ps. Against a 10 ps cap that reads the output 1.3 % slow and the power 0.1 % low
-* at fast and 60 MHz, with every other figure the same, in 60 % of the time. A 100 ps cap read the output
-* 2 % slow and the power 5 % low at slow and 350 MHz.
+* The time step is capped at 40 ps. Against a 20 ps cap that read the output 0.15 % slow and the power 0.8 % high
+* at typical, vt 1.2 V, 60 and 350 MHz, with every other figure the same, in 9 to 14 % fewer time points.
+* A 100 ps cap read the output 2 % slow and the power 5 % low at slow and 350 MHz.
 .control
 save {saved}
-tran 20p {stop:.4g}
+tran {STEP_CAP:.3g} {stop:.4g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -245,6 +202,19 @@ def report(found):
         print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = none")
 
 
+def setting(fout, corner, smallest, tables=MODEL_TABLES):
+    """Ring code and ratio for fout from the model's table of the corner, and the model's output frequency there:
+    the smallest ratio from smallest on whose codes reach fout, and its nearest code. The ring then runs as slowly
+    as it can, which costs the least simulation."""
+    rows = model.read_table(Path(tables) / f"{corner}.csv")
+    for ratio in (ratio for ratio in codes.RATIOS if ratio >= smallest):
+        frequencies = {(int(row["code"]), ratio): row["frequency_mhz"] * 1e6 for row in rows if row["ratio"] == ratio}
+        if min(frequencies.values()) <= fout <= max(frequencies.values()):
+            code, ratio = model.nearest_setting(fout, frequencies)
+            return code, ratio, frequencies[code, ratio]
+    raise model.ModelError(f"no code reaches {fout / 1e6:.4g} MHz at {corner} from /{smallest} on")
+
+
 def main():
     vdd, vt, fout = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VT", "FOUT"))
     top = Path.cwd() / "spice" / "anaphix.spice"
@@ -252,8 +222,8 @@ def main():
         raise ngspice.SimulationError(f"{top} is missing")
 
     gap_code = LONG_GAP if fout < LONG_GAP_BELOW else 0
-    code, ratio, ring_mhz = search(fout, ring_runs(vdd), smallest_ratio(gap_code))
-    print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nsearch_ring_mhz = {ring_mhz:.6g}")
+    code, ratio, expected = setting(fout, os.environ["SIGNOFF_CORNER"], smallest_ratio(gap_code))
+    print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nmodel_mhz = {expected / 1e6:.6g}")
 
     _, _, folder = ngspice.signoff_files()
     cosim.compile_host([cosim.Word(1, code, ratio, gap_code)], folder)
@@ -265,6 +235,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, waveform.MeasurementError, KeyError, ValueError) as error:
+    except (ngspice.SimulationError, waveform.MeasurementError, model.ModelError, KeyError, ValueError) as error:
         print(f"chain: {error!r}", file=sys.stderr)
         sys.exit(1)

@@ -28,6 +28,7 @@ DPI = 100
 MODEL_FIGURES = {
     "frequency.model_error_pct": "model against schematic",
     "frequency.period_jitter_ps": "model, estimate from .noise",
+    "trim.trim_step_max": "model fitted to schematic runs",
 }
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout (OpenROAD)"}
 

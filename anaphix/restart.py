@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, ngspice, waveform
+from . import chain, codes, model, ngspice, waveform
 
 EN_RISE = chain.EN_RISE
 RUNNING = 3              # output periods from each en rise to its fall, before the moment's offset
@@ -122,8 +122,8 @@ def main():
     if not top.is_file():
         raise ngspice.SimulationError(f"{top} is missing")
 
-    code, ratio, ring_mhz = chain.search(fout, chain.ring_runs(vdd))
-    print(f"ring_code = {code}\nratio = {ratio}\nsearch_ring_mhz = {ring_mhz:.6g}")
+    code, ratio, expected = chain.setting(fout, os.environ["SIGNOFF_CORNER"], codes.RATIOS[0])
+    print(f"ring_code = {code}\nratio = {ratio}\nmodel_mhz = {expected / 1e6:.6g}")
 
     ngspice.run(restart_deck(code, ratio, 0, fout, vt, vdd, top), "restart")
     _, _, folder = ngspice.signoff_files()
@@ -134,6 +134,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, waveform.MeasurementError, KeyError, ValueError) as error:
+    except (ngspice.SimulationError, waveform.MeasurementError, model.ModelError, KeyError, ValueError) as error:
         print(f"restart: {error!r}", file=sys.stderr)
         sys.exit(1)

@@ -67,15 +67,17 @@ list of open items (``signoff/pending``) until then.
        intermediate pair legal.
      - ``logic`` (row logic_bench): legality, one field and one step per q16 edge and the order at every q16
        edge in the cases acknowledged, order and random_words, and the whole-word transfer in
-       word_before_acknowledge. Chain runs with the sequencer stepping codes are still to come (pending).
+       word_before_acknowledge. The changes sweep (``make changes``, sweeps/changes.toml, outside CI) runs the
+       whole circuit with the sequencer in Icarus through a coarse step 31 to 32 and back with a divide and a
+       gap change, at two offsets to q16 and every corner, printing runts, overlap, codes and frequency.
    * - R7
      - A word written while the ring is stopped waits for q16, which is stopped too, so the outputs start at
        stale codes.
      - serious
      - A word loaded while en is low goes straight to the running registers.
-     - The chain loads its codes while en is low and judges the first cycles after en (rows function,
-       startup_settle); ``logic`` (row logic_bench), case reset_first_word and every direct write of the
-       other cases, with the codes at the outputs and no q16 edge.
+     - ``chain``: the sequencer in Icarus takes its first word with en low, the codes reach the ring with no
+       q16 edge, and the first cycles after en are judged (rows function, startup_settle); ``logic`` (row
+       logic_bench), case reset_first_word and every direct write of the other cases.
    * - R8
      - The sequencer has no reset, so every flop starts unknown.
      - serious
@@ -85,7 +87,7 @@ list of open items (``signoff/pending``) until then.
    * - R9
      - The CPU budget was too small for the chain.
      - serious
-     - The chain finds its code on the ring alone, loads it while en is low and stops five output cycles after
+     - The chain takes its code from the model's table, loads it while en is low and stops five output cycles after
        en. The rates were measured and the budget redone.
      - CPU figures in the design notes; every run inside the CI time.
    * - R10
@@ -113,9 +115,13 @@ list of open items (``signoff/pending``) until then.
        and the binary-to-thermometer decoder can glitch as 0111 becomes 1000, so a runt or an extra edge
        reaches the outputs.
      - serious
-     - The decoded sel and trim bits are registered beside the ring, clocked by a ring edge at which old and
-       new paths hold equal levels. A running coarse-code change joins the transistor benches.
-     - Third milestone, with the sequencer (pending). A first look at a raw code change is in the design notes.
+     - The decoded sel and trim bits are registered beside the ring (spice/code_register.spice) in latches
+       that open for a few gate delays after q16 falls, half a q16 period after the sequencer moved them, so
+       the ring takes a settled code at the same phase of its wave every time. They stay open while the ring
+       is stopped.
+     - The changes sweep (``make changes``, outside CI) steps the running ring from code 31 to 32 and back
+       through the sequencer and the register at every corner. Every CI run of ``chain`` and ``restart``
+       contains the register.
    * - S2
      - The gap is applied before a slower ring code is reached, so at /2 a gap of 1.4 ns meets a half period of
        0.87 ns and phases vanish for about 80 output cycles.

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from anaphix import chain
+from anaphix import chain, model
 from synthetic import pulse_train, timebase, toggling
 
 NS = 1e-9
@@ -12,96 +12,53 @@ VT = 0.7
 EN = chain.EN_RISE
 
 
-@pytest.mark.parametrize("fout, ratio", [(350, 2), (60, 4), (30, 8), (200, 2), (100, 4), (500, 2), (700, 2), (10, 16)])
-def test_choose_ratio(fout, ratio):
-    assert chain.choose_ratio(fout, 1150, 240) == ratio
-
-
-def test_choose_ratio_prefers_the_smallest_that_fits():
-    assert chain.choose_ratio(60, 730, 150) == 4
-    assert chain.choose_ratio(100, 1660, 350) == 4
-    assert chain.choose_ratio(350, 1660, 350) == 2
-
-
-@pytest.mark.parametrize("fout, smallest, ratio", [(60, 8, 8), (30, 8, 8), (200, 8, 8), (200, 16, 16), (10, 8, 16),
-                                                   (100, 8, 8), (350, 4, 4), (120, 16, 16)])
-def test_choose_ratio_from_the_smallest_allowed(fout, smallest, ratio):
-    assert chain.choose_ratio(fout, 1150, 240, smallest) == ratio
-
-
 @pytest.mark.parametrize("gap_code, ratio", [(0, 2), (2, 2), (6, 8), (7, 16)])
 def test_smallest_ratio_of_a_gap_code(gap_code, ratio):
     assert chain.smallest_ratio(gap_code) == ratio
 
 
-def test_search_keeps_the_long_gap_legal():
-    ring, asked = counted(TABLES["linear period"])
-    code, ratio, ring_mhz = chain.search(60e6, ring, chain.smallest_ratio(chain.LONG_GAP))
+def write_table(folder, corner="tt", mhz=lambda code, ratio: 1150 / 1.025 ** code / ratio):
+    columns = ["code", "ratio", "frequency_mhz", *(f"gap{gap}_ps" for gap in range(8)), "jitter_ps"]
+    lines = ["# generated for a test", ",".join(columns)]
+    for code in range(64):
+        for ratio in (2, 4, 8, 16):
+            lines.append(",".join(str(value) for value in [code, ratio, mhz(code, ratio), *[100.0] * 8, 0.3]))
+    (folder / f"{corner}.csv").write_text("\n".join(lines) + "\n")
+
+
+def nearest(fout, smallest):
+    """The smallest ratio that reaches fout, and its nearest code."""
+    for ratio in (ratio for ratio in (2, 4, 8, 16) if ratio >= smallest):
+        options = {code: 1150e6 / 1.025 ** code / ratio for code in range(64)}
+        if min(options.values()) <= fout <= max(options.values()):
+            return min(options, key=lambda code: abs(math.log(options[code] / fout))), ratio
+
+
+@pytest.mark.parametrize("fout, code, ratio", [(30e6, 35, 16), (60e6, 35, 8), (100e6, 43, 4), (350e6, 20, 2)])
+def test_setting_is_the_nearest_in_the_table(tmp_path, fout, code, ratio):
+    write_table(tmp_path)
+    found = chain.setting(fout, "tt", 2, tmp_path)
+    assert found[:2] == (code, ratio) == nearest(fout, 2)
+    assert found[2] == pytest.approx(1150e6 / 1.025 ** code / ratio, rel=1e-9)
+
+
+def test_setting_keeps_the_long_gap_legal(tmp_path):
+    write_table(tmp_path)
+    code, ratio, _ = chain.setting(60e6, "tt", chain.smallest_ratio(chain.LONG_GAP), tmp_path)
     assert ratio == 8
-    assert code == nearest(TABLES["linear period"], 480)
+    assert (code, ratio) == nearest(60e6, 8)
 
 
-def nearest(table, target):
-    return min(range(64), key=lambda code: abs(math.log(table[code] / target)))
+def test_setting_outside_the_table_fails(tmp_path):
+    write_table(tmp_path)
+    with pytest.raises(model.ModelError):
+        chain.setting(1e9, "tt", 2, tmp_path)
 
 
-def counted(table):
-    asked = []
-
-    def ring(code):
-        asked.append(code)
-        return table[code]
-
-    return ring, asked
-
-
-TABLES = {
-    "geometric": [1150 / 1.025 ** code for code in range(64)],
-    "linear period": [1e3 / (0.87 + 0.09 * code) for code in range(64)],
-    "uneven": [1e3 / (0.87 + 0.09 * code + (0.3 if code >= 32 else 0) + 0.02 * (code % 4)) for code in range(64)],
-}
-
-
-@pytest.mark.parametrize("shape", TABLES)
-@pytest.mark.parametrize("fout", [30e6, 45e6, 60e6, 72e6, 100e6, 150e6, 210e6, 350e6, 415e6])
-def test_search_finds_the_nearest_code(shape, fout):
-    table = TABLES[shape]
-    ring, asked = counted(table)
-    code, ratio, ring_mhz = chain.search(fout, ring)
-    assert ratio == chain.choose_ratio(fout / 1e6, table[0], table[63])
-    assert code == nearest(table, fout / 1e6 * ratio)
-    assert ring_mhz == table[code]
-    assert len(asked) == len(set(asked))
-
-
-def test_search_of_a_near_linear_period_takes_few_runs():
-    table = TABLES["linear period"]
-    for fout in (30e6, 60e6, 100e6, 150e6, 350e6):
-        ring, asked = counted(table)
-        chain.search(fout, ring)
-        assert asked[:2] == [0, 63]
-        assert len(asked) <= 4
-
-
-def test_search_of_a_geometric_table_takes_few_runs():
-    ring, asked = counted(TABLES["geometric"])
-    chain.search(60e6, ring)
-    assert len(asked) <= 6
-
-
-@pytest.mark.parametrize("fout, code", [(700e6, 0), (580e6, 0), (5e6, 63)])
-def test_search_outside_the_range_takes_the_nearest_end(fout, code):
-    ring, asked = counted(TABLES["geometric"])
-    assert chain.search(fout, ring)[0] == code
-    assert sorted(asked) == [0, 63]
-
-
-def test_search_of_a_missing_run_fails():
-    def ring(code):
-        raise chain.ngspice.SimulationError(f"ring_code{code:02d}: meas tran second failed")
-
-    with pytest.raises(chain.ngspice.SimulationError):
-        chain.search(60e6, ring)
+def test_setting_of_a_missing_corner_fails(tmp_path):
+    write_table(tmp_path)
+    with pytest.raises(model.ModelError):
+        chain.setting(60e6, "slow", 2, tmp_path)
 
 
 def test_ring_runs_take_their_length_and_step_from_earlier_runs(monkeypatch):

@@ -118,33 +118,34 @@ what CI runs: the tests, the layout, every sign-off configuration in signoff/ an
 
 ## Ports
 
+The IP is the sequencer (rtl/sequencer.sv) and the clock generator (spice/anaphix.spice), joined by the codes,
+q16 and run. The datasheet (doc/datasheet.rst) has every port and the control word.
+
 | Port | Direction | Level | Meaning |
 |---|---|---|---|
-| en | in | vdd | Runs the clock generator and releases the park state; falling, stops it after the phase in progress |
-| sel1..sel15 | in | vdd | Coarse ring code, thermometer (sel_k high for k up to the coarse code) |
-| trim1..trim3 | in | vdd | Fine ring code, thermometer; ring code = 4 coarse + fine, code 0 fastest |
-| div1, div0 | in | vdd | Divide ratio: 00 /2, 01 /4, 10 /8, 11 /16 |
-| gap2..gap0 | in | vdd | Gap code: 0 to 5 inverter taps (about 250 to 1400 ps), 6 and 7 two and four ring periods |
+| rst_n | in | vdd | Asynchronous reset of the sequencer: en low, ring code 63, /16, gap code 0 |
+| sclk, sdi, load | in | vdd | Three-wire port: a 12-bit word (en, ring code, divide, gap code) shifted in on sclk and taken with load |
+| busy, refused | out | vdd | A word is in transfer; the last word was refused (illegal, or loaded before the acknowledge) |
 | phit, phitb, phid, phidb | out | vt | The four phases |
-| q16 | out | vdd | Divider's last tap, the sequencer's clock |
 | vdd, vt, vss | supply | | Core supply, output rail, ground |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | One block a file: ring_oscillator, divider, nonoverlap, output_park, output_stage (with balance and driver), the top level anaphix and the shared gates |
-| rtl/ | The sequencer in SystemVerilog, its legality table, and in bench/ its testbench and reset test |
+| spice/ | One block a file: code_register, ring_oscillator, divider, nonoverlap, output_park, output_stage (with balance and driver), the top level anaphix and the shared gates |
+| rtl/ | The sequencer in SystemVerilog, its legality table (generated from the model's tables), and in bench/ its testbench and reset test |
+| flow/ | The sequencer's OpenROAD flow: configuration, constraints and the timing and layout scripts |
 | layout/ | The drawing script of the output stage, the finger merge of its extracted netlist and the picture script |
 | benches/ | The plain ngspice decks: outputs, powerup and stage |
-| anaphix/ | The Python that drives the command benches (frequency, trim, chain, restart) and measures the waveforms, the model and the legality table's generator |
+| anaphix/ | The Python of the command benches (frequency, trim, chain, restart, changes, logic, flow), the measurements, the model, the legality table's generator, the sequencer's host for ngspice and the datasheet's generator |
 | signoff/ | anaphix.toml (benches and the project's own rows), output_stage.toml (the drawn stage), the locked limits and the open items |
+| sweeps/ | changes.toml, the running-change sweep that runs outside CI |
 | tests/ | Tests of the measurement code, their input files (cases/) and the planted faults (faults/) |
-| doc/ | Design review, design notes, the model with its tables (doc/model), the sequencer's rules and the plots |
-| rtl/ | The sequencer's legality table, generated from the model tables |
+| doc/ | Datasheet, design review, design notes, the model with its tables, the sequencer and its flow, and the plots |
 
 ## Open items
 
-The output stage is drawn and extracted, and the other blocks are schematic transistors. The sequencer with its
-logic bench and flow, and the datasheet come later. Every row and part not yet met or built
-stands in `signoff/pending`, which CI prints.
+The output stage is drawn and extracted. The other blocks are schematic transistors with estimated wire loads,
+and the sequencer is RTL that ngspice runs in Icarus. Every row and part not yet met or built stands in
+`signoff/pending`, which CI prints.
