@@ -32,6 +32,15 @@ Runt hazard on a rising code
    half period (1283 ps against 1344 ps), and 32 to 31, and both at slow and fast, gave none either. This is a
    first look only: the sequencer's registered code change (design review S1) is still to come.
 
+Code changes while the ring runs
+   The sequencer's decoder changes sel and trim on a q16 rising edge, and a raw coarse step (0111 to 1000 in
+   the coarse bits) can glitch or reach an element while an edge is in it. The decoded bits now pass through
+   eighteen static latches beside the ring (spice/code_register.spice). A NOR of q16 and its delayed inverse
+   opens them for about three slow inverter delays after q16 falls, half a q16 period after the sequencer
+   moved them, and they stay open while run is low, so a word written with en low reaches the ring at once.
+   We did not map which element nodes are in transition when q16 falls. The changes sweep is the test: it
+   steps the running ring from code 31 to 32 and back through the sequencer and these latches (see Benches).
+
 Divider
 -------
 
@@ -172,6 +181,15 @@ Merged fingers in the extracted netlist
 
 Benches
 -------
+
+Codes from the model's table
+   The chain and restart benches found their ring code by a short secant search on the ring alone, four ring
+   runs of about 15 s each for every run of the whole circuit, and the same search ran again for each vt. They
+   now take the code as a user would, from the model's table of the corner (doc/model), with the smallest
+   ratio whose codes reach the frequency and its nearest code. The table comes from the frequency bench of the
+   runs named in its first line. A stale table shows as an output frequency more than 10 % off in the chain's
+   error count. The settings came out as the search gave them at every corner (for example code 11, /2 at
+   typical and 350 MHz, and code 21, /8 at 60 MHz).
 
 Operating point of the outputs deck failed at fast
    With the NAND4 core, the outputs deck at fast, 0 C, vt 0.7 V and gap code 0 failed its operating point
