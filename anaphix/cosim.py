@@ -18,8 +18,8 @@ OUTPUTS = [*(f"sel{k}" for k in range(1, 16)), "trim1", "trim2", "trim3", "div0"
 
 @dataclass(frozen=True)
 class Word:
-    """A control word, and when the host loads it: once the sequencer is not busy, after q16 rising edges and an
-    offset, all counted from the end of the previous word."""
+    """A control word, and when the host loads it: once the sequencer is not busy (the host ticks sclk until
+    then), after q16 rising edges and an offset, all counted from the end of the previous word."""
     enable: int
     code: int
     ratio: int
@@ -35,18 +35,19 @@ class Word:
 
 
 def host(words):
-    """A Verilog module with the sequencer and a host that resets it and loads words on a free-running sclk. Its
+    """A Verilog module with the sequencer and a host that resets it and loads words through the port. Its
     ports are scalars, in the order that the d_cosim instance lists its vectors, and the codes leave it inverted
     for the drivers."""
     half = PORT_PERIOD / 2 * 1e9
     sends = []
     for word in words:
-        sends.append("        wait (!busy);")
+        sends.append("        while (busy) tick;")
         if word.q16_edges:
             sends.append(f"        repeat ({word.q16_edges}) @(posedge q16);")
         if word.offset:
             sends.append(f"        #{word.offset * 1e9:.4f};")
         sends.append(f"        send(12'h{word.bits():03x});")
+    sends.append(f"        repeat ({EDGES_AFTER_LOAD}) tick;")
     outputs = ", ".join(f"output {name}_n" for name in ["en", *OUTPUTS]) + ", output busy, output refused"
     assigns = "\n".join(f"    assign {name}_n = ready & ~{bus}[{index}];" for name, bus, index in _bits())
     return f"""`timescale 1ns / 1ps
@@ -69,21 +70,25 @@ module chain_logic(input q16, input run, {outputs});
 
     initial #0.1 ready = 1'b1;
 
-    // port clock from reset release on
-    initial begin
-        #{RESET_RELEASE * 1e9:.4f};
-        forever #{half:.4f} sclk = ~sclk;
-    end
+    // The port clock runs only while the host shifts a word or waits for the acknowledge. Every event inside
+    // Icarus is a moment that ngspice must not step back across, so the host keeps them few.
+    task tick;
+        begin
+            #{half:.4f} sclk = 1'b1;
+            #{half:.4f} sclk = 1'b0;
+        end
+    endtask
 
-    // sdi and load change on falling sclk
     task send(input [11:0] word);
         integer k;
         begin
             for (k = 11; k >= 0; k = k - 1) begin
-                @(negedge sclk) sdi = word[k];
+                sdi = word[k];
+                tick;
             end
-            @(negedge sclk) load = 1'b1;
-            @(negedge sclk) load = 1'b0;
+            load = 1'b1;
+            tick;
+            load = 1'b0;
         end
     endtask
 
@@ -91,7 +96,7 @@ module chain_logic(input q16, input run, {outputs});
     initial begin
         #0.05 rst_n = 1'b0;
         #{RESET_RELEASE * 1e9 - 0.05:.4f} rst_n = 1'b1;
-        repeat ({EDGES_BEFORE_WORD}) @(posedge sclk);
+        repeat ({EDGES_BEFORE_WORD}) tick;
 {chr(10).join(sends)}
     end
 endmodule

@@ -59,8 +59,8 @@ cphidb ldb 0 1p
 * gminsteps=0 goes straight to source stepping, several times faster here
 .option method=gear gminsteps=0
 * The generator's stop latches hold either state in DC with clk low, so the operating point is told that it
-* starts idle. Without it source stepping failed once at fast, 0 C and gap code 0.
-.nodeset v(xnov.idle)={vdd}
+* starts idle. With the idle node alone source stepping still failed at fast, vt 0.7 V and gap code 4.
+.nodeset v(xnov.idle)={vdd} v(xnov.run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
 .save v(lt) v(ltb) v(ld) v(ldb)
 
 * lt is also nutmeg's less-than operator, so the load nodes are quoted below

@@ -57,8 +57,8 @@ cphidb ldb 0 1p
 * gminsteps=0 goes straight to source stepping, several times faster here
 .option method=gear gminsteps=0
 * The generator's stop latches hold either state in DC with clk low, so the operating point is told that it
-* starts idle. Without it source stepping failed once at fast, 0 C and gap code 0.
-.nodeset v(xnov.idle)={vdd}
+* starts idle. With the idle node alone source stepping still failed at fast, vt 0.7 V and gap code 4.
+.nodeset v(xnov.idle)={vdd} v(xnov.run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
 .save v(lt) v(ld) v(vt) v(phit) v(phitb) v(phid) v(phidb)
 + v(xout.pgt) v(xout.pgtb) v(xout.pgd) v(xout.pgdb) v(pgfree) v(park) v(keepoff)
 + v(xout.xdrivert.drain) v(xout.xdrivertb.drain) v(xout.xdriverd.drain) v(xout.xdriverdb.drain)

@@ -113,8 +113,11 @@ device). `make signoff` runs both sign-off configurations (about 30 minutes on 8
 corner. The logic bench needs Icarus Verilog (iverilog and vvp), which CI installs when it is missing.
 `make model` writes the model's table of each corner (doc/model) and the sequencer's legality table
 (rtl/legality.svh) from the frequency bench of a sign-off run, and `python3 -m anaphix.model pick --corner tt
---frequency 350e6` prints the ring code and divide ratio for a frequency. `bash .ci/run` is
-what CI runs: the tests, the layout, every sign-off configuration in signoff/ and the list of open items.
+--frequency 350e6` prints the ring code and divide ratio for a frequency. `make flow` runs the sequencer through
+OpenROAD, `make datasheet` writes the datasheet's tables and plots from a sign-off run, and `make changes` runs the
+running-change sweep of the whole circuit with the sequencer (about an hour of CPU a corner, outside CI).
+`bash .ci/run` is what CI runs: the tests, the layout, every sign-off configuration in signoff/ and the list of
+open items.
 
 ## Ports
 
