@@ -191,6 +191,23 @@ Codes from the model's table
    error count. The settings came out as the search gave them at every corner (for example code 11, /2 at
    typical and 350 MHz, and code 21, /8 at 60 MHz).
 
+Running changes cost too much for CI
+   A code change while the ring runs reaches the ring only after the request has crossed into the q16 domain
+   and the sequencer has stepped, so one change takes three to four q16 cycles, 130 to 280 ns at code 31. The
+   running-change run of the whole circuit (a coarse step 31 to 32 at a quarter of a q16 period after a q16
+   edge, then back to 31 together with /2 to /4 and gap code 0 to 2 at 0.7 of a period) lasts 15 q16 periods
+   after en, 460 ns at fast and 1.1 us at slow, and took about an hour of CPU at fast. It therefore runs
+   outside CI as a sweep of its own (sweeps/changes.toml, ``make changes``), with rows of our own for runts,
+   overlap, the codes at the blocks at the end of each word, the output frequency against the ring alone and
+   refused words.
+
+   The first sweep met every row at fast: no runt, no overlap, every code and ratio at the blocks as the words
+   asked, 0.70 % between the output frequency and the ring alone over the ratio, and no refused word. At tt and
+   slow ngspice stopped with ``time reversal in Icarus Shim VPI`` at 109.5 and 373.5 ns: a transient step that
+   ngspice rejected after Icarus had already run up to an event of the host, which Icarus cannot undo. The host
+   had run sclk all the time, so Icarus had an event every 0.5 ns. It now ticks sclk only while it shifts a
+   word or waits for the acknowledge.
+
 Operating point of the outputs deck failed at fast
    With the NAND4 core, the outputs deck at fast, 0 C, vt 0.7 V and gap code 0 failed its operating point
    (source stepping and the transient operating point both gave up). With clk low and en low the stop latches
@@ -392,53 +409,26 @@ CPU budget
 
 CI's CPU time (user plus sys) is held to half of the first cut's 376 CPU-minutes, scaled by the reference deck
 on the machine at hand. The reference deck is the frequency bench's ring at code 63, slow corner, as the first cut
-wrote it (17.5 ns with a 5 ps step), on one otherwise idle core with one thread. It took 57 s on the machine
-that measured 376 CPU-minutes. Here six runs took 47.0 to 55.3 s, median 52.2 s, so the budget here is
-188 x 52.2 / 57 = 172 CPU-minutes.
+wrote it (17.5 ns with a 5 ps step), on one otherwise idle core with one thread. It took 57 s on the machine that
+measured 376 CPU-minutes, so the budget is 188 x (reference time here) / 57 s.
 
-A clean-clone ``time bash .ci/run`` took 25.7 minutes on 8 cores and 165.3 CPU-minutes (164.1 user, 1.2 sys),
-with SIGNOFF OPEN for signoff/anaphix.toml and SIGNOFF PASS for signoff/output_stage.toml. The longest single
-command was the whole circuit at fast and 60 MHz, 6.9 minutes with its code search, and each corner of the
-frequency bench took 5.7 to 5.9 minutes of wall time on its four workers. The table splits that run by bench.
-Its CPU-minutes are the wall-clock time of every ngspice run in the sign-off's folders, scaled by 0.78 so that
-with about 4 CPU-minutes for the rest they add up to the measured total, because 8 cores carried 10 to 14
-processes at once. They are an estimate, not a measurement.
+The clean-clone CI run of commit 7dc89d7 (``time bash .ci/run``) took 23.2 minutes on 8 cores and 158.3
+CPU-minutes (157.4 user, 0.9 sys), with SIGNOFF PASS for both configurations. Two niced simulations of the changes
+sweep ran beside it.
 
-.. list-table::
-   :header-rows: 1
+The budget recorded here before was 172 CPU-minutes, from six timings of the reference deck of 47.0 to 55.3 s.
+Those were taken while a dozen other decks ran, and they were too long. Timed again on this machine with at most
+two other simulations running, the reference deck took 26.1, 27.8, 28.1, 30.4, 33.5 and 37.7 s (median 29 s), and
+34 to 40 s while CI ran. By the median the budget here is 188 x 29 / 57 = 96 CPU-minutes, and the CI run above
+takes 1.65 times that. The landing before this one (165 CPU-minutes) was over it too. On a machine with two cores
+of half this speed, CI would take about 160 minutes against its 120, so the budget is missed and stands on the
+list of open items.
 
-   * - Bench
-     - Runs
-     - CPU-minutes, first cut
-     - CPU-minutes, now (estimate)
-   * - frequency
-     - 3 corners of 64 codes, on four workers
-     - 97
-     - 50
-   * - outputs
-     - 129 (40 gap samples, 66 level, 2 edge, 15 gap codes, 6 long gaps)
-     - 152
-     - 50
-   * - chain
-     - 12 (6 at 60 MHz)
-     - about 100
-     - 38
-   * - restart
-     - 3
-     - (none)
-     - 14
-   * - powerup
-     - 8
-     - about 20
-     - 8
-   * - output_stage sign-off, layout, tests, faults
-     - 12 stage runs, DRC, LVS, 2 faults
-     - about 7
-     - about 4
-
-Measures that got there, against the first cut: the ring's period over one lap from en with a time-step cap of
-the code-0 period over 110, in parallel workers; operating points without gmin stepping; a 20 ps step in the chain
-and the restart benches, the smallest legal divide ratio and a short secant code search; one judged period
-below 100 MHz in the outputs bench and a step cap of a hundredth of a period; gap code 0 rows that share the
-level runs, so the planted fault reruns three runs instead of eighteen; power-up rows at slow and fast only; five
-chain cycles after en instead of six; and the merged-finger netlist of the drawn stage.
+What this milestone added: the sequencer in the whole circuit (the code register, the drivers and the XSPICE
+time points), the trim bench and its fault, the logic bench and its fault, the flow (2.5 CPU-minutes), and the
+model's gap and noise runs in the frequency bench. What it took away: the ring searches of the chain and restart
+benches (codes from the model's table), the kit load of 64 ring runs per corner (the frequency bench runs its
+codes in 15 sessions), and a 40 ps step cap in the chain. The largest parts are the frequency bench (64 ring runs
+at each corner at a step that follows the gate delay), the outputs bench (129 runs, 40 of them the gap row's
+mismatch samples) and the whole circuit (12 runs). Next to cut: the whole circuit at 60 MHz, which carries most
+of its time points, and the outputs bench's level runs, which could judge the 30 MHz levels over a shorter window.

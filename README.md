@@ -15,25 +15,24 @@ high while en is low or vdd is absent. A falling en stops the circuit at a phase
 ends at its own clock edge, no new phase starts, and only then is the output stage parked.
 
 ```
-          en, sel1..sel15, trim1..trim3      div1..0             gap2..0
-                     |                          |                   |
-  [ring_oscillator] --ring--> [divider] --clk-----------> [nonoverlap] --pt, pd--> [output_stage] --> phit, phitb
-   NAND delay line,   ^        TSPC /2 /4 /8 /16,     ^    cross-coupled NANDs,  ^  drawn: balance, 4 drivers,  phid, phidb
-   thermometer code,  |        glitch-free mux        |    reset-dominant delay  |  4 cap_cmim, 2 clamp pairs  (0 to vt)
-   2-bit fine trim    |            |  q2 -------------+    paths, long taps,     |
-                      +--- run ----+-----------------------synchronous stop -----+-> [output_park] (park control on vt)
-                                   +--> q16 (clocks the sequencer, rtl/, which the chain does not run yet)
+  host --sclk, sdi, load--> [sequencer] (rtl/, port domain and q16 domain)
+                                 | en, sel, trim, div, gap
+                                 v
+  [code_register] --> [ring_oscillator] --ring--> [divider] --clk, q2--> [nonoverlap] --pt, pd--> [output_stage] --> phit, phitb,
+   latched when q16 falls                           | q16 to the sequencer    | run to the sequencer,       ^           phid, phidb
+   or the ring is stopped                                                       the ring and the divider    [output_park] (on vt)
 ```
 
 ## Results
 
-Every figure below comes from the clean-clone CI run, `bash .ci/run`, of the commit that adds this table: its
-sign-off of signoff/anaphix.toml and signoff/output_stage.toml. The output stage is simulated from its drawn and
-extracted layout (wiring capacitance, fingers merged per device) in every bench that contains it. The ring, the
-divider, the non-overlap generator and the park control are simulated from their schematics with estimated wire
-loads. The worst value over the row's corners, conditions and samples is given. The corners are tt (1.2 V, 27 C),
-slow (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 0 C, passives bcs), and vt is 1.2 V where a row does
-not set it.
+Every figure below comes from the clean-clone CI run, `bash .ci/run`, of commit 7dc89d7: its sign-off of
+signoff/anaphix.toml and signoff/output_stage.toml, which both ended in SIGNOFF PASS. The output stage is simulated
+from its drawn and extracted layout (wiring capacitance, fingers merged per device) in every bench that contains
+it. The ring, the divider, the non-overlap generator, the code register and the park control are simulated from
+their schematics with estimated wire loads, and the sequencer runs as RTL in Icarus beside them in the whole
+circuit. The worst value over the row's corners, conditions and samples is given. The corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 0 C, passives bcs), and vt is 1.2 V where a row
+does not set it. The datasheet gives every row with its margin and condition.
 
 | Row | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -45,20 +44,22 @@ not set it.
 | Lowest output frequency | 30 MHz or less | 19.7 MHz | fast | schematic | frequency |
 | Largest step, 30 to 350 MHz | 20 % or less | 7.5 % | slow | schematic | frequency |
 | Codes that do not slow down | 0 | 0 | every corner | schematic | frequency |
-| Gap at 350 MHz, gap code 0, 10 % of vt, 40 mismatch samples | 60 ps or more | 242 ps | slow, 0 C, vt 0.7 V | extracted stage | outputs |
+| Gap at 350 MHz, gap code 0, 10 % of vt, 40 mismatch samples | 60 ps or more | 300 ps | slow, 0 C, vt 0.7 V | extracted stage | outputs |
 | High level before each phase ends, vt 0.7 to 1.2 V | within 25 mV | 0.47 mV | slow, 350 MHz, vt 0.7 V | extracted stage | outputs |
-| Edge, 10 to 90 %, 350 MHz | 250 ps or less | 165 ps | slow, 85 C, vt 0.7 V | extracted stage | outputs |
-| Complement skew at 50 % | 40 ps or less | 11.4 ps | slow, 30 MHz, vt 1.2 V | extracted stage | outputs |
+| Edge, 10 to 90 %, 350 MHz | 250 ps or less | 164 ps | slow, 85 C, vt 0.7 V | extracted stage | outputs |
+| Complement skew at 50 % | 40 ps or less | 10.6 ps | slow, 30 MHz, vt 1.2 V | extracted stage | outputs |
 | Complement skew at 50 %, output stage alone | 40 ps or less | 14.4 ps | slow, 350 MHz, vt 0.7 V | extracted | stage |
-| Core plus vt power, 350 MHz | 7 mW or less | 3.57 mW | tt, vt 1.2 V | extracted stage | chain |
-| Whole circuit, errors, typical | 0 | 0 | tt, 60 and 350 MHz | extracted stage | chain |
-| Whole circuit, errors, every corner | 0 | 0 | every corner, 60 and 350 MHz | extracted stage | chain |
-| Output cycles from en to settled | 4 or less | 1 | every corner | extracted stage | chain |
-| Overlap from power-up to settling | 0 ps | 0 ps | every corner | extracted stage | chain |
-| Model frequency against transistors | 5 % or less | not in that run | | model | frequency |
-| Period jitter at 350 MHz (stretch) | 2 ps rms or less | not in that run | | model, from .noise | frequency |
-| Sequencer bench failures, unknown outputs after reset | 0 | not in that run | tt | RTL | logic |
-| Sequencer flow: slack and routing violations | | not in that run | | | flow |
+| Core plus vt power, 350 MHz | 7 mW or less | 3.39 mW | tt, vt 1.2 V | extracted stage, sequencer RTL | chain |
+| Whole circuit, errors, typical and every corner | 0 | 0 | every corner, 60 and 350 MHz | extracted stage, sequencer RTL | chain |
+| Output cycles from en to settled | 4 or less | 1 | every corner | extracted stage, sequencer RTL | chain |
+| Overlap from power-up to settling | 0 ps | 0 ps | every corner | extracted stage, sequencer RTL | chain |
+| Model frequency against transistors, every code and ratio | 5 % or less | 0.27 % | slow | model against schematic | frequency |
+| Period jitter at 350 MHz (stretch), estimate from .noise | 2 ps rms or less | 0.36 ps | slow | model | frequency |
+| Sequencer bench failures | 0 | 0 | | RTL in Icarus | logic |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic |
+| Setup slack, slow and fast, 5 % derate | 0 ns or more | 1.444 ns | | routed layout | flow |
+| Hold slack, slow and fast, 5 % derate | 0 ns or more | 0.071 ns | | routed layout | flow |
+| Routing and antenna violations | 0 | 0 | | routed layout | flow |
 
 The output stage is drawn by `layout/output_stage.py` on the kit's PCells, 150 x 58.8 um, with zero DRC errors and
 an LVS match in the same run:
@@ -71,27 +72,24 @@ The project's own rows, for the design review's cases:
 |---|---|---|---|---|---|
 | Overlap with vt up and vdd at 0, and vdd removed while running | 0 ps | 0 ps | slow and fast, 0 and 85 C | extracted stage | powerup |
 | Gate-source voltage of the output devices, every pg preset to vt | 1.45 V or less | 1.35 V | fast, 0 C, vt 0.7 V | extracted stage | powerup |
-| Gate-drain voltage of the output devices | 1.45 V or less | 1.40 V | slow, 0 C, vt 1.2 V | extracted stage | powerup |
-| Complements at 90 % of vt after vdd, en low | 5 ns or less | 1.41 ns | slow, 60 MHz, vt 0.7 V | extracted stage | chain |
+| Gate-drain voltage of the output devices | 1.45 V or less | 1.41 V | slow, 0 C, vt 1.2 V | extracted stage | powerup |
+| Complements at 90 % of vt after vdd, en low | 5 ns or less | 1.41 ns | slow, 60 MHz, vt 0.7 V | extracted stage, sequencer RTL | chain |
 | Overlap through four stops and starts at 350 MHz | 0 ps | 0 ps | every corner, vt 0.7 V | extracted stage | restart |
 | Runts through four stops and starts | 0 | 0 | every corner, vt 0.7 V | extracted stage | restart |
-| Complements at 90 % of vt after en falls | 5 ns or less | 2.22 ns | slow, vt 0.7 V | extracted stage | restart |
+| Complements at 90 % of vt after en falls | 5 ns or less | 2.28 ns | slow, vt 0.7 V | extracted stage | restart |
 | Faults after each restart | 0 | 0 | every corner, vt 0.7 V | extracted stage | restart |
-| Overlap at 350 MHz, gap code 0 | 0 ps | 0 ps | every corner | extracted stage | outputs |
-| Overlap at 350 MHz, gap codes 1 to 5 | 0 ps | **139 ps, missed** | slow, gap code 3 | extracted stage | outputs |
+| Gap at 350 MHz, gap code 0, vt 0.7 V, no mismatch | 60 ps or more | 144 ps | fast | extracted stage | outputs |
+| Overlap at 350 MHz, gap codes 0 to 5 | 0 ps | 0 ps | every corner | extracted stage | outputs |
 | Periods without one pulse per phase, 350 MHz, gap codes 0 to 2 | 0 | 0 | every corner | extracted stage | outputs |
 | Overlap and pulses at 30 MHz, /16, gap codes 6 and 7 | 0 | 0 | every corner | extracted stage | outputs |
 | Divider at ring code 0 | 0 errors | 0 | every corner | schematic | frequency |
-| Largest step between ring codes 0 to 4, fraction of one element | 0.4 or less | not in that run | | model | trim |
+| Largest step between ring codes 0 to 4, fraction of one element | 0.4 or less | 0.279 | fast | model fitted to schematic runs | trim |
 
-The missed row is a race at gap code 3, a code that is not legal at /2 near 350 MHz. It stands on the list of
-open items, and the design notes explain it. The model and the trim bench came after that run. Their figures from
-runs of the frequency and trim benches at each corner are in the Anaphix model document (Results, Trim steps):
-the model is within 0.27 % of the transistors at every code, ratio and corner, and the jitter estimate is 0.37 ps
-rms at worst (slow).
+The running-change sweep (sweeps/changes.toml, outside CI) is in the design notes.
 
-The whole circuit at typical, 350 MHz and vt 1.2 V, from power-up through the park state and en (the main job,
-`make main`, with the extracted output stage):
+The whole circuit at typical, 350 MHz and vt 1.2 V, from power-up through the park state, the sequencer's first
+word and en (the main job, `make main`, with the extracted output stage; this picture is from the chain bench's
+run of that condition in the CI run above):
 
 ![The four phases at the loads](doc/phases_350mhz_tt.png)
 
