@@ -192,12 +192,12 @@ Codes from the model's table
    typical and 350 MHz, and code 21, /8 at 60 MHz).
 
 Running changes cost too much for CI
-   A code change while the ring runs reaches the ring only after the request has crossed into the q16 domain
-   and the sequencer has stepped, so one change takes three to four q16 cycles, 130 to 280 ns at code 31. The
-   running-change run of the whole circuit (a coarse step 31 to 32 at a quarter of a q16 period after a q16
-   edge, then back to 31 together with /2 to /4 and gap code 0 to 2 at 0.7 of a period) lasts 15 q16 periods
-   after en, 460 ns at fast and 1.1 us at slow, and took about an hour of CPU at fast. It therefore runs
-   outside CI as a sweep of its own (sweeps/changes.toml, ``make changes``), with rows of our own for runts,
+   A code change while the ring runs reaches the ring only after the request has crossed into the q16 domain and
+   the sequencer has stepped, so one change takes three to four q16 cycles, 130 to 280 ns at code 31. The
+   running-change run of the whole circuit (a coarse step 31 to 32 at a quarter of a q16 period after a q16 edge,
+   then back to 31 together with /2 to /4 and gap code 0 to 2 at 0.7 of a period) lasts 15 q16 periods after en,
+   460 ns at fast and 1.1 us at slow, and took 72 minutes of wall time at fast on a loaded machine. It therefore
+   runs outside CI as a sweep of its own (sweeps/changes.toml, ``make changes``), with rows of our own for runts,
    overlap, the codes at the blocks at the end of each word, the output frequency against the ring alone and
    refused words.
 
@@ -205,15 +205,18 @@ Running changes cost too much for CI
    asked, 0.70 % between the output frequency and the ring alone over the ratio, and no refused word. At tt and
    slow ngspice stopped with ``time reversal in Icarus Shim VPI`` at 109.5 and 373.5 ns: a transient step that
    ngspice rejected after Icarus had already run up to an event of the host, which Icarus cannot undo. The host
-   had run sclk all the time, so Icarus had an event every 0.5 ns. It now ticks sclk only while it shifts a
-   word or waits for the acknowledge.
+   had run sclk all the time, so Icarus had an event every 0.5 ns. It now ticks sclk only while it shifts a word
+   or waits for the acknowledge.
 
 Operating point of the outputs deck failed at fast
    With the NAND4 core, the outputs deck at fast, 0 C, vt 0.7 V and gap code 0 failed its operating point
    (source stepping and the transient operating point both gave up). With clk low and en low the stop latches
    of the generator hold either state in DC (idle with dgo low, or running with dgo high), so Newton has two
-   answers to choose from. The outputs and power-up decks now give ``.nodeset`` of the generator's idle node
-   at vdd, and the same run then converged by source stepping. The chain and restart benches ramp vdd from 0 V
+   answers to choose from. The outputs and power-up decks gave ``.nodeset`` of the generator's idle node at
+   vdd, and that run then converged by source stepping. A clean-clone CI run then failed the same way at fast,
+   vt 0.7 V and gap code 4 (gmin stepping failed there too), so every stop latch of the generator (e1, e2, e3,
+   et, dgo, run) now gets its idle level as well. All six gap codes at fast then converged, and so did every run
+   of the next CI run. The chain and restart benches ramp vdd from 0 V
    and need no hint.
 
 The sequencer in ngspice

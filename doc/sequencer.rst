@@ -334,8 +334,8 @@ Legality
 
 A setting is legal when its ring code is at or above the smallest legal code for its divide ratio and gap code.
 The table keeps each gap at or below half the half period at the corner with the largest ratio of gap to period.
-It lives in rtl/legality.svh, which the Python model's generator will write. Until then it is a first table
-written by hand from the sign-off run's ring frequencies and gap figures:
+It lives in rtl/legality.svh, which ``make model`` writes from the model's tables of the three corners
+(python3 -m anaphix.legality), as the function min_code. The table it holds now:
 
 .. list-table::
    :header-rows: 1
@@ -481,8 +481,8 @@ Results of ``signoff sim signoff/anaphix.toml logic --corner tt``, about 5 s:
 
 The planted fault tests/faults/gap_before_period.patch applies every gap change first, a longer gap too. In a copy
 of the project with the patch applied, ``signoff sim signoff/anaphix.toml logic --corner tt`` counted 528
-failures, in the cases acknowledged, order and random_words, so row logic_bench was missed. The fault check of a
-whole ``signoff run`` has not been run on it.
+failures, in the cases acknowledged, order and random_words, so row logic_bench was missed. The clean-clone CI
+run of commit 7dc89d7 planted it too, and its fault check passed.
 
 Not covered
 -----------
@@ -490,5 +490,6 @@ Not covered
 The testbench runs the RTL without delays, so it cannot show a glitch of the output mux or a metastable
 synchroniser. The mux's select changes only while both inputs are equal or while the ring is stopped, and the
 registers beside the ring take the codes half a q16 period after they change. No gate-level netlist has been
-simulated, and the OpenROAD flow has not been run. The chain does not run the sequencer yet, so no transistor
-bench steps codes while running.
+simulated. The OpenROAD flow (Sequencer flow) times the routed netlist but does not simulate it. The whole
+circuit runs this RTL in Icarus beside the transistor blocks in the chain bench, for the first word, and in the
+changes sweep outside CI, for words taken while running (design notes, Running changes cost too much for CI).
