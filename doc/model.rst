@@ -143,7 +143,10 @@ Tables and picking a code
 ``make model`` writes doc/model/tt.csv, slow.csv and fast.csv from the frequency bench's model.json of each corner
 of a sign-off run (MODEL_RUNS names other runs), and then rtl/legality.svh. Each row holds a code and ratio with
 its frequency in MHz, the gap of every gap code in ps and the jitter in ps rms. The committed tables come from the
-runs above. To pick a setting::
+frequency bench of the clean-clone CI run of commit 7dc89d7. That run came after the phase NANDs of the
+non-overlap generator were coupled directly (design notes), which lengthened every gap at the loads by 20 to
+60 ps against the runs above, whose frequencies it repeated. The chain and restart benches pick their codes from
+these tables. To pick a setting::
 
    $ python3 -m anaphix.model pick --corner tt --frequency 350e6
    ring code 11, /2: 342.41 MHz (-2.17 %) at tt
@@ -157,7 +160,7 @@ The sequencer refuses a word whose gap exceeds a quarter of the output period, t
 python3 -m anaphix.legality takes, for each divide ratio and gap code, the smallest ring code from which every
 slower code keeps the model's gap within that limit at all three corners, and 64 where no code does. Icarus takes
 no array parameters, so MIN_CODE is one 224-bit vector, and the function min_code(divide, gap) picks an entry.
-From the runs above:
+From the committed tables:
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +177,10 @@ From the runs above:
    * - /2
      - 0
      - 0
-     - 2
-     - 9
-     - 20
-     - 33
+     - 3
+     - 10
+     - 21
+     - 34
      - never
      - never
    * - /4
@@ -208,9 +211,8 @@ From the runs above:
      - 0
      - 0
 
-The slow corner sets the /2 entry of gap 2, the typical corner that of gap 3 and the fast corner those of gaps 4
-and 5. Some entries are close to the limit (at /2 and gap 3, code 8 misses it at typical by about 4 ps), so a
-small shift of the model can move an entry by one code. The generator's own delay between the phases is longer
+Some entries are close to the limit, so a small shift of the gaps can move an entry by one code. The longer gaps
+of the direct coupling moved every /2 entry of gaps 2 to 5 up by one. The generator's own delay between the phases is longer
 than the gap at the loads by -E, 61 to 144 ps, and the other half of the half period covers it.
 
 Trim steps

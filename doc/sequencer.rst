@@ -335,7 +335,8 @@ Legality
 A setting is legal when its ring code is at or above the smallest legal code for its divide ratio and gap code.
 The table keeps each gap at or below half the half period at the corner with the largest ratio of gap to period.
 It lives in rtl/legality.svh, which ``make model`` writes from the model's tables of the three corners
-(python3 -m anaphix.legality), as the function min_code. The table it holds now:
+(python3 -m anaphix.legality), as the function min_code. The table it holds now, from the model's tables of the
+clean-clone CI run of commit 7dc89d7:
 
 .. list-table::
    :header-rows: 1
@@ -352,10 +353,10 @@ It lives in rtl/legality.svh, which ``make model`` writes from the model's table
    * - /2
      - 0
      - 0
-     - 2
-     - 9
-     - 20
-     - 33
+     - 3
+     - 10
+     - 21
+     - 34
      - never
      - never
    * - /4
@@ -475,7 +476,7 @@ Results of ``signoff sim signoff/anaphix.toml logic --corner tt``, about 5 s:
    * - reset_unknowns
      - 0
    * - Random words
-     - 257 taken, 87 refused, 27 stops, 16 cancelled transfers
+     - 251 taken, 91 refused, 27 stops, 16 cancelled transfers
    * - busy after a word taken while running, 20 ns sclk, 32 ns q16
      - falls 6 sclk edges after the load edge
 

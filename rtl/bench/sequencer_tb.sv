@@ -425,8 +425,8 @@ module sequencer_tb;
         begin_case("refused_running");
         refuse(1'b1, setting(30, 2, 7));
         refuse(1'b1, setting(0, 0, 3));
-        refuse(1'b1, setting(8, 0, 3));
-        refuse(1'b1, setting(32, 0, 5));
+        refuse(1'b1, setting(int'(min_code(2'b00, 3'd3)) - 1, 0, 3));
+        refuse(1'b1, setting(int'(min_code(2'b00, 3'd5)) - 1, 0, 5));
         refuse(1'b1, setting(63, 0, 6));
         end_case();
     endtask
@@ -445,10 +445,10 @@ module sequencer_tb;
         expect_true(steps - start_steps == 22, $sformatf("%0d steps from code 20 /4 gap 2 to code 40 /2 gap 4",
                                                          steps - start_steps));
         sclk_period = SLOW_HOST_SCLK;
-        transfer(setting(9, 0, 3), edges);
+        transfer(setting(int'(min_code(2'b00, 3'd3)), 0, 3), edges);
         expect_true(edges == 2, $sformatf("busy fell %0d sclk edges after the load with a %0.0f ns sclk", edges,
                                           SLOW_HOST_SCLK));
-        transfer(setting(9, 0, 3), edges);
+        transfer(setting(int'(min_code(2'b00, 3'd3)), 0, 3), edges);
         expect_true(edges == 2, $sformatf("busy fell %0d sclk edges after the load with a %0.0f ns sclk", edges,
                                           SLOW_HOST_SCLK));
         sclk_period = SLOW_SCLK;
@@ -468,10 +468,10 @@ module sequencer_tb;
         transfer(setting(50, 3, 7), edges);
         // slow ring and long gap to the top of the range
         transfer(setting(0, 3, 7), edges);
-        transfer(setting(33, 0, 5), edges);
+        transfer(setting(int'(min_code(2'b00, 3'd5)), 0, 5), edges);
         transfer(setting(0, 3, 0), edges);
         transfer(setting(20, 1, 4), edges);
-        transfer(setting(4, 1, 4), edges);
+        transfer(setting(int'(min_code(2'b01, 3'd4)), 1, 4), edges);
         end_case();
     endtask
 
@@ -519,10 +519,10 @@ module sequencer_tb;
         ticks(4);
         expect_true(en === 1'b0 && outputs() == setting(44, 2, 6), "direct word with en low not held");
         refuse(1'b1, setting(44, 2, 7));
-        refuse(1'b1, setting(8, 0, 3));
-        direct_write(1'b1, setting(9, 0, 3));
+        refuse(1'b1, setting(int'(min_code(2'b00, 3'd3)) - 1, 0, 3));
+        direct_write(1'b1, setting(int'(min_code(2'b00, 3'd3)), 0, 3));
         run_q16(12);
-        expect_true(outputs() == setting(9, 0, 3), "codes moved after restart");
+        expect_true(outputs() == setting(int'(min_code(2'b00, 3'd3)), 0, 3), "codes moved after restart");
         end_case();
     endtask
 
