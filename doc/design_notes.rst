@@ -415,16 +415,17 @@ on the machine at hand. The reference deck is the frequency bench's ring at code
 wrote it (17.5 ns with a 5 ps step), on one otherwise idle core with one thread. It took 57 s on the machine that
 measured 376 CPU-minutes, so the budget is 188 x (reference time here) / 57 s.
 
-The clean-clone CI run of commit 7dc89d7 (``time bash .ci/run``) took 23.2 minutes on 8 cores and 158.3
-CPU-minutes (157.4 user, 0.9 sys), with SIGNOFF PASS for both configurations. Two niced simulations of the changes
-sweep ran beside it.
+The last clean-clone CI run, of commit e3533de (``time bash .ci/run``), took 26.2 minutes on 8 cores and 182.6
+CPU-minutes (181.5 user, 1.1 sys), with SIGNOFF PASS for both configurations. The run before it, of commit 7dc89d7
+with the same benches, took 23.2 minutes and 158.3 CPU-minutes, so the figure moves by about 15 % from run to run
+here. Two niced simulations of the changes sweep ran beside both.
 
 The budget recorded here before was 172 CPU-minutes, from six timings of the reference deck of 47.0 to 55.3 s.
 Those were taken while a dozen other decks ran, and they were too long. Timed again on this machine with at most
 two other simulations running, the reference deck took 26.1, 27.8, 28.1, 30.4, 33.5 and 37.7 s (median 29 s), and
-34 to 40 s while CI ran. By the median the budget here is 188 x 29 / 57 = 96 CPU-minutes, and the CI run above
-takes 1.65 times that. The landing before this one (165 CPU-minutes) was over it too. On a machine with two cores
-of half this speed, CI would take about 160 minutes against its 120, so the budget is missed and stands on the
+34 to 40 s while CI ran. By the median the budget here is 188 x 29 / 57 = 96 CPU-minutes, and the two CI runs
+above take 1.65 and 1.9 times that. The landing before this one (165 CPU-minutes) was over it too. On a machine with two cores
+of half this speed, CI would take 160 to 180 minutes against its 120, so the budget is missed and stands on the
 list of open items.
 
 What this milestone added: the sequencer in the whole circuit (the code register, the drivers and the XSPICE

@@ -138,7 +138,10 @@ xdgo dgoin clkt clkb idle dgo vdd vss nonoverlap_rlatch
 * cross-coupled core
 * Each NAND feeds three inverters: the fast tap that starts the other path, the
 * reset lines (about 20 fF) and the driver, so the shortest gap sees only the
-* tap load.
+* tap load. Each also takes the other NAND directly, on the input next to its
+* output, so a phase that has started blocks the other within a gate delay even
+* when a long gap ends as clk turns. The n stack of four is 2.5 um wide to pull
+* down about as hard as a 2 um stack of three.
 xnt dnand ddone clkt et tnand vdd vss nand4 wn=2.5u wp=1.5u
 xnd tnand tdone clkb dgo dnand vdd vss nand4 wn=2.5u wp=1.5u
 xtp tnand tphase vdd vss inv wn=1u wp=2u

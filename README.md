@@ -25,7 +25,7 @@ ends at its own clock edge, no new phase starts, and only then is the output sta
 
 ## Results
 
-Every figure below comes from the clean-clone CI run, `bash .ci/run`, of commit 7dc89d7: its sign-off of
+Every figure below comes from the clean-clone CI run, `bash .ci/run`, of commit e3533de: its sign-off of
 signoff/anaphix.toml and signoff/output_stage.toml, which both ended in SIGNOFF PASS. The output stage is simulated
 from its drawn and extracted layout (wiring capacitance, fingers merged per device) in every bench that contains
 it. The ring, the divider, the non-overlap generator, the code register and the park control are simulated from
@@ -57,8 +57,8 @@ does not set it. The datasheet gives every row with its margin and condition.
 | Period jitter at 350 MHz (stretch), estimate from .noise | 2 ps rms or less | 0.36 ps | slow | model | frequency |
 | Sequencer bench failures | 0 | 0 | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic |
-| Setup slack, slow and fast, 5 % derate | 0 ns or more | 1.444 ns | | routed layout | flow |
-| Hold slack, slow and fast, 5 % derate | 0 ns or more | 0.071 ns | | routed layout | flow |
+| Setup slack, slow and fast, 5 % derate | 0 ns or more | 1.675 ns | | routed layout | flow |
+| Hold slack, slow and fast, 5 % derate | 0 ns or more | 0.072 ns | | routed layout | flow |
 | Routing and antenna violations | 0 | 0 | | routed layout | flow |
 
 The output stage is drawn by `layout/output_stage.py` on the kit's PCells, 150 x 58.8 um, with zero DRC errors and
