@@ -206,8 +206,9 @@ Running changes cost too much for CI
    slow ngspice stopped with ``time reversal in Icarus Shim VPI`` at 109.5 and 373.5 ns: a transient step that
    ngspice rejected after Icarus had already run up to an event of the host, which Icarus cannot undo. The host
    had run sclk all the time, so Icarus had an event every 0.5 ns. It now ticks sclk only while it shifts a word
-   or waits for the acknowledge. The reruns of tt and slow with this host had not finished when these notes were
-   written, so fast is the only corner with a result, and it ran with the old host.
+   or waits for the acknowledge. With this host, tt met every row too (``signoff sim sweeps/changes.toml changes
+   --corner tt``: no runt, no overlap, no code error, 0.69 % frequency, no refused word). The rerun of slow had
+   not finished when these notes were written, so slow has no result yet, and fast ran with the old host.
 
 Operating point of the outputs deck failed at fast
    With the NAND4 core, the outputs deck at fast, 0 C, vt 0.7 V and gap code 0 failed its operating point
