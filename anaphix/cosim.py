@@ -70,7 +70,7 @@ module chain_logic(input q16, input run, {outputs});
 
     initial #0.1 ready = 1'b1;
 
-    // The port clock runs only while the host shifts a word or waits for the acknowledge. Every event inside
+    // The port clock runs only while the host shifts a word or waits for busy to fall. Every event inside
     // Icarus is a moment that ngspice must not step back across, so the host keeps them few.
     task tick;
         begin

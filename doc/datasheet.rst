@@ -52,8 +52,10 @@ The host resets the sequencer with rst_n, gives two sclk edges, and then shifts 
 significant bit first, at rising sclk edges with load low. A rising sclk edge with load high takes the word.
 While the ring is stopped, the codes reach the blocks at once and en rises at the next sclk edge, so the first
 phase already runs at the target codes. A word loaded while the ring runs is walked in one step per q16 cycle, in
-an order that keeps every intermediate setting legal, and busy stays high until the word has been taken. A word
-with en clear stops the ring. The phase in progress ends at its own clock edge, no new phase starts, and then the
+an order that keeps every intermediate setting legal, and busy stays high until the codes at the blocks are the
+word's. That is up to 71 q16 periods for the longest walk (code 0 at /2 to code 63 at /16), and the host gives
+sclk edges while it waits. A word loaded while busy is high is refused. A word with en clear stops the ring,
+busy or not. The phase in progress ends at its own clock edge, no new phase starts, and then the
 stage is parked again.
 
 The sequencer refuses a word whose gap would be longer than half of the half period at some corner (for example
@@ -122,7 +124,8 @@ rtl/sequencer.sv, on vdd.
      - Divide ratio and gap code, to div1..div0 and gap2..gap0
    * - busy
      - out
-     - High while a word is being applied or the ring is stopping. The host loads the next word once it is low.
+     - High while a word is being applied, until ring code, divide ratio and gap code at the outputs are the
+       word's, and while the ring is stopping. The host loads the next word once it is low.
    * - refused
      - out
      - The codes of the last word were not taken. It holds until the next word.

@@ -118,8 +118,11 @@ Liberty alone loaded (slow: 1.08 V, 125 C; fast: 1.32 V, -40 C). It reads the fi
 propagated clocks and the parasitics that OpenRCX extracted at the end of the flow, and writes the worst path of
 each path group for setup and for hold. The groups are q16, sclk, ``path delay`` (the bounds of run and rst_n)
 and ``asynchronous`` (recovery and removal at the registers that the reset synchronisers clear). A report without
-a path of q16 or sclk fails the run. flow/layout.tcl then runs the antenna check on the final database and
-counts the cells (fill left out), the registers and the die.
+a path of q16 or sclk fails the run. The same session writes outputs.rpt, the clock-to-output delay (data
+arrival from the clock port, derates included) of every code output and en from each clock, one line an output,
+for the latest and the earliest path. Those set the output delay of the sequencer's model in the whole circuit.
+flow/layout.tcl then runs the antenna check on the final database and counts the cells (fill left out), the
+registers and the die.
 
 Results
 -------

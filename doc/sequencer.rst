@@ -6,12 +6,14 @@ of the ring, the divider and the non-overlap generator. It has two clock domains
 and holds the direct registers, which take a word at once while the ring is stopped. The q16 domain runs on the
 divider's q16 while the ring runs. After each start it copies the direct registers and takes over the outputs,
 and from then on it walks every new word in, one step per q16 cycle, in an order that keeps each intermediate
-setting legal.
+setting legal. busy stays high until the codes at the outputs are the word's, so a host that loads its next word
+once busy is low never meets a walk in progress.
 
 A typical session: the host loads a word with en high while the ring is stopped. The codes appear at the outputs
 at the load edge, with no q16 edge, and en rises at the next sclk edge. run rises, q16 starts, and the q16 domain
 takes over the codes without changing them. A later word crosses into the q16 domain through the shadow register,
-and the ring code moves one code per q16 cycle towards it. A word with en low stops the ring.
+and the ring code moves one code per q16 cycle towards it. busy falls one q16 cycle after the last step, and the
+host then loads the next word. A word with en low stops the ring.
 
 Ports and word
 --------------
@@ -54,8 +56,9 @@ Ports and word
      - Gap code
    * - busy
      - out
-     - High while a direct write waits for en to rise, while a transfer waits for its acknowledge, and while the
-       ring stops. The host loads the next word once it is low.
+     - High while a word is being applied or the ring is stopping: after a direct write with en 1 until en rises,
+       after a word taken while running until ring code, divide and gap at the outputs are the word's, and
+       after a stop word until run has fallen. The host loads the next word once it is low.
    * - refused
      - out
      - The codes of the last word were not taken. It holds until the next word.
@@ -106,11 +109,11 @@ The port domain decides at the load edge, from en and from run as its synchronis
      - Nothing changes, en included
      - 1
    * - Running (en high)
-     - en 1, legal codes, no transfer in flight
+     - en 1, legal codes, busy low
      - The codes go to the shadow register and the request toggles. The q16 domain walks them in.
      - 0
    * - Running
-     - en 1, and illegal codes or a transfer in flight
+     - en 1, and illegal codes or busy high (a word still being applied)
      - Nothing changes
      - 1
    * - Running
@@ -146,11 +149,16 @@ for. The shift register takes sdi at those edges, which does no harm because the
    * - Direct write with en 0
      - None: busy stays low
    * - Word taken while running
-     - Until busy is low. The q16 domain takes the word at the third q16 rising edge after the load edge, and
-       busy falls at the second sclk edge after that. With an sclk period of three q16 periods or more this is
-       the second edge after the load edge.
+     - Until busy is low. For a walk of N steps the q16 domain acknowledges the word at the (N + 4)th q16
+       rising edge after the load edge, and busy falls at the second sclk edge after that. With an sclk period
+       of N + 4 q16 periods or more this is the second edge after the load edge.
    * - Stop word
      - Until busy is low: up to about one output period for run to fall, then 2 edges for the synchroniser
+
+A walk has at most 67 steps: 63 of the ring code, 3 of the divide ratio and 1 of the gap. An example is code 0,
+/2, gap 1 to code 63, /16, gap 0, for which busy stays high for 71 q16 edges. In the testbench's ring at typical
+that is 3.0 us, about 3,000 sclk edges for a host that ticks at 1 ns. A word whose codes equal the running ones has
+nothing to walk and holds busy for 4 q16 edges.
 
 Right after en rises the q16 domain first spends four q16 edges leaving reset and taking over, so a word loaded
 then is taken at the fifth q16 edge at the earliest. At typical the slowest q16 period is about 74 ns (code 63), so
@@ -243,7 +251,12 @@ Registers
      - q16
      - 1
      - 0
-     - Acknowledge toggle
+     - Acknowledge toggle, returned once the walk has reached the word
+   * - taken
+     - q16
+     - 1
+     - 0
+     - The target holds the word in transfer, which is acknowledged once the codes have reached it
    * - copied, owned
      - q16
      - 1, 1
@@ -290,19 +303,35 @@ Word transfer
 -------------
 
 A word taken while running goes to the shadow register, and the request toggles at the same edge. The q16 domain
-synchronises the toggle in two flops. At the next edge after it arrives, the q16 domain copies the shadow register
-into its target and toggles the acknowledge, which the port domain synchronises in two flops. The transfer is in
-flight, and busy is high, from the load edge until the acknowledge has arrived, and a word loaded meanwhile is
-refused. The shadow register only changes at a load edge that is not refused, so the q16 domain always copies a
-whole word that has held still for at least two q16 edges.
+synchronises the toggle in two flops. At the next edge after it arrives (the third after the load edge), the q16
+domain copies the shadow register into its target and sets taken. It then walks, one step per edge, and at the
+first edge at which its codes already equal the target it toggles the acknowledge and clears taken. The port
+domain synchronises the acknowledge in two flops. The transfer is in flight, and busy is high, from the load edge
+until the acknowledge has arrived, and a word loaded meanwhile is refused. The shadow register only changes at a
+load edge that is not refused, so the q16 domain always copies a whole word that has held still for at least two
+q16 edges.
 
-A stop word cancels a transfer in flight. A transfer counts as in flight only while en is high, so busy no longer
-waits for its acknowledge, and the next direct write holds the q16 domain in reset and clears request and the
-acknowledge synchroniser.
-If the request had already reached the q16 domain when en fell, the q16 domain can take the word at its last edge
-before the ring stops and make one or two legal steps towards it. The next start sets the codes by a direct write,
-so such a word is never applied after it. The testbench loads its stop words 13 ns after the word that they
-cancel, so its cancelled words never reach the q16 domain.
+For example, a word from code 5, /4, gap 4 to code 2, /2, gap 1 is copied at the third q16 edge and walks in five
+steps at the fourth to the eighth (gap 1, codes 4, 3 and 2, then /2). The acknowledge toggles at the ninth, and
+busy falls at the second sclk edge after that.
+
+We acknowledge one edge after the last step rather than at it because the code register beside the ring takes
+the codes at the falling edge of q16. When busy falls, the ring, the divider and the non-overlap generator all
+run at the word's codes, and a measurement started then sees them.
+
+We made busy itself cover the walk, rather than adding a status of its own, because the datasheet already
+promises that busy stays high while a word is applied and the host already waits on it. It also keeps one rule
+for the host: a word loaded while busy is high is refused, except that a word with en 0 still stops the ring.
+The crossing is the same single toggle as before, and the codes are compared with the target inside the q16
+domain, so no combinational path crosses between the domains.
+
+A stop word cancels a transfer in flight, a walk in progress included. A transfer counts as in flight only while en
+is high, so busy no longer waits for its acknowledge, and the next direct write holds the q16 domain in reset and
+clears request and the acknowledge synchroniser. A walk stops where the ring stops. If the request had already
+reached the q16 domain when en fell, the q16 domain can take the word at its last edge before the ring stops and
+make one or two legal steps towards it. The next start sets the codes by a direct write, so such a word is never
+applied after it. The testbench loads its stop words 13 ns after the word that they cancel, so its cancelled words
+never reach the q16 domain.
 
 Order of changes
 ----------------
@@ -316,12 +345,12 @@ The q16 domain makes one step per q16 cycle towards its target, the first of the
 5. the divide ratio down by one octave
 6. a longer gap, in one step
 
-So the gap shortens before anything else, every move that lengthens the period comes before every move that
-shortens it, and a longer gap comes last, once the ring and the divider have reached their targets. A new target
-can arrive during a walk, and the walk then turns from where it is. sel and trim are decoded from the next ring
-code into their registers, so they change only at q16 rising edges and come straight from registers. The registers beside the
-ring will take them at the falling edge of q16 (design review S1). While the ring is stopped the codes change at
-sclk edges instead, and those registers must pass them.
+So the gap shortens before anything else, every move that lengthens the period comes before every move that shortens
+it, and a longer gap comes last, once the ring and the divider have reached their targets. A new target arrives only
+after the walk to the last one has ended, because the port domain refuses words until the acknowledge. sel and trim
+are decoded from the next ring code into their registers, so they change only at q16 rising edges and come straight
+from registers. The registers beside the ring will take them at the falling edge of q16 (design review S1). While
+the ring is stopped the codes change at sclk edges instead, and those registers must pass them.
 
 Every intermediate setting is legal as long as the legality table only grows with the gap code and only shrinks
 with the divide ratio. The gap stays at or below both its old and its new value until the last step. While the
@@ -387,7 +416,7 @@ clean-clone CI run of commit 7dc89d7:
      - 0
      - 0
 
-For example, /2 with gap code 3 needs code 9 or slower, so a word of code 8, /2 and gap 3 is refused, and /8 with
+For example, /2 with gap code 3 needs code 10 or slower, so a word of code 9, /2 and gap 3 is refused, and /8 with
 gap 7 is refused at every code. The port domain checks each word against the table at the load edge.
 
 Reset
@@ -423,6 +452,8 @@ q16, and passes them while run is low. Monitors check at every q16 rising edge a
 - while run or en is high the codes change only at a q16 rising edge
 - sel and trim are thermometers, and no output bit is unknown
 - en rises only with run low, at an sclk edge after the one that changed the codes
+- whenever busy falls with en high, the codes at the outputs and in the model of the register beside the ring are
+  the last word's
 
 .. list-table::
    :header-rows: 1
@@ -438,14 +469,15 @@ q16, and passes them while run is low. Monitors check at every q16 rising edge a
        load edge with no q16 edge, and en rises at the next sclk edge. The takeover after en leaves the codes
        where they are.
    * - refused_running
-     - /8 with gap 7, /2 with gap 3 at codes 0 and 8, /2 with gap 5 at code 32 and /2 with gap 6: each is
+     - /8 with gap 7, /2 with gap 3 at codes 0 and 9, /2 with gap 5 at code 33 and /2 with gap 6: each is
        refused, and nothing moves over the next eight q16 cycles.
    * - acknowledged
      - A word taken while running from code 20, /4, gap 2 to code 40, /2, gap 4 takes 20 ring code steps and 22
-       steps in all. With a 250 ns sclk, busy falls at the second sclk edge after the load edge.
+       steps in all. With a 250 ns sclk, busy stays high past the second sclk edge for a walk of 31 steps, and
+       falls at the second sclk edge after the load edge for a word with nothing to walk and for one step.
    * - order
      - Ten walks, among them code 50 with /16 and gap 7 to /2 and gap 0 and back, code 0 with /16 and gap 7 to
-       code 33 with /2 and gap 5, and the shorter gap first ahead of a shrinking period.
+       code 34 with /2 and gap 5, and the shorter gap first ahead of a shrinking period.
    * - word_before_acknowledge
      - With a 1 ns sclk a second word is loaded 13 ns after the first. It is refused with busy high, and the
        first word is reached whole.
@@ -455,14 +487,22 @@ q16, and passes them while run is low. Monitors check at every q16 rising edge a
    * - cancel_on_en_falling
      - A stop word is loaded 13 ns after a word taken while running, before its acknowledge. busy falls once the
        ring has stopped, the restart word holds for 40 q16 edges, and the next transfer is taken.
+   * - next_word_at_busy_low
+     - With a 1 ns sclk every word is loaded as soon as busy falls after the one before, and busy must be high for
+       exactly N + 4 q16 edges for a walk of N steps. The words are code 5, /4, gap 4, then code 2, /2, gap 1,
+       then the longest walks (code 0, /2, gap 1 to code 63, /16, gap 0 and back), a word with nothing to walk, an
+       illegal word, and six walks in which the divide ratio and the gap move before and after the ring code and
+       before and after each other. A legal word loaded 20 q16 edges into the walk up is refused and leaves the
+       walk alone, and the illegal word leaves busy low and the codes where they are.
    * - random_words
      - 300 words from a fixed seed (20261), each settled before the next. The reference predicts every refusal
        and the codes. About a quarter of the words taken while running are followed at once by a second word,
        which must be refused, or by a stop.
 
 The reset test holds rst_n low with every other input unknown, then drives the inputs, releases reset with q16
-held still, gives four sclk edges and loads a word with en low and one with en high. It counts the output bits
-that are x or z at six moments.
+held still, gives four sclk edges and loads a word with en low and one with en high. It then raises run, lets q16
+run through the takeover and loads a word of one step while running, with sclk edges between the q16 edges until
+busy falls. It counts the output bits that are x or z at eight moments, busy among them.
 
 Results of ``signoff sim signoff/anaphix.toml logic --corner tt``, about 5 s:
 
@@ -478,11 +518,13 @@ Results of ``signoff sim signoff/anaphix.toml logic --corner tt``, about 5 s:
    * - Random words
      - 251 taken, 91 refused, 27 stops, 16 cancelled transfers
    * - busy after a word taken while running, 20 ns sclk, 32 ns q16
-     - falls 6 sclk edges after the load edge
+     - falls 55 sclk edges after the load edge (22 steps)
+   * - busy for the longest walk, 1 ns sclk
+     - high for 71 q16 edges (3026 ns), code 0, /2, gap 1 to code 63, /16, gap 0
 
 The planted fault tests/faults/gap_before_period.patch applies every gap change first, a longer gap too. In a copy
-of the project with the patch applied, ``signoff sim signoff/anaphix.toml logic --corner tt`` counted 528
-failures, in the cases acknowledged, order and random_words, so row logic_bench was missed. The clean-clone CI
+of the project with the patch applied, ``signoff sim signoff/anaphix.toml logic --corner tt`` counted 537
+failures, in the cases acknowledged, order, next_word_at_busy_low and random_words, so row logic_bench was missed. The clean-clone CI
 run of commit 7dc89d7 planted it too, and its fault check passed.
 
 Not covered

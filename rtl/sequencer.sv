@@ -2,7 +2,8 @@
 // blocks. A word loaded while the ring is stopped goes straight to the direct registers, which drive the outputs
 // until the q16 domain has copied them after the next start. While the ring runs, a word crosses into the q16
 // domain by one request toggle and is walked there one step per q16 cycle, in an order that keeps every
-// intermediate setting of ring code, divide ratio and gap code legal.
+// intermediate setting of ring code, divide ratio and gap code legal. The acknowledge toggle returns only once the
+// walk has reached the word, so busy covers the whole walk.
 
 `timescale 1ns / 1ps
 
@@ -70,6 +71,8 @@ module sequencer (
     logic        ring_rst_n;
     logic [1:0]  request_sync;
     logic        acknowledge;
+    logic        taken;
+    logic        reached;
     logic        copied;
     logic        owned;
     logic [5:0]  ring_code;
@@ -176,6 +179,8 @@ module sequencer (
 
     assign ring_rst_n = ring_reset[1];
 
+    assign reached = {ring_code, ring_div, ring_gap} == {target_code, target_div, target_gap};
+
     // next step towards the target
     always_comb begin
         next_code = ring_code;
@@ -199,6 +204,7 @@ module sequencer (
         if (!ring_rst_n) begin
             request_sync <= 2'b00;
             acknowledge  <= 1'b0;
+            taken        <= 1'b0;
             copied       <= 1'b0;
             owned        <= 1'b0;
             ring_code    <= SLOWEST_CODE;
@@ -226,10 +232,17 @@ module sequencer (
                 owned       <= copied;
 
             end else begin
-                // the shadow register holds still until the acknowledge has returned
+                // The shadow register holds still until the acknowledge has returned. We acknowledge one q16 edge
+                // after the last step, so the code register beside the ring has taken the codes at the falling
+                // edge in between before busy can fall.
                 if (request_sync[1] != acknowledge) begin
-                    {target_code, target_div, target_gap} <= shadow;
-                    acknowledge <= !acknowledge;
+                    if (!taken) begin
+                        {target_code, target_div, target_gap} <= shadow;
+                        taken <= 1'b1;
+                    end else if (reached) begin
+                        acknowledge <= !acknowledge;
+                        taken       <= 1'b0;
+                    end
                 end
 
                 ring_code <= next_code;

@@ -73,5 +73,5 @@ def test_benches_of_the_sequencer(tmp_path, monkeypatch, capsys):
     assert logic.main() == 0
     assert capsys.readouterr().out.splitlines() == ["failures = 0", "reset_unknowns = 0"]
     log = (tmp_path / "sequencer_tb.log").read_text()
-    assert log.count(" passed\n") == 9
+    assert log.count(" passed\n") == 10
     assert "failed" not in log

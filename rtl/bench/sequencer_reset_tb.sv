@@ -37,6 +37,14 @@ module sequencer_reset_tb;
         #10 sclk = 1'b0;
     endtask
 
+    // One q16 period with an sclk edge in each half, as while the ring runs
+    task automatic q16_period();
+        q16 = 1'b1;
+        tick();
+        q16 = 1'b0;
+        tick();
+    endtask
+
     task automatic send(input logic [11:0] bits);
         for (int i = 11; i >= 0; i--) begin
             sdi = bits[i];
@@ -69,9 +77,19 @@ module sequencer_reset_tb;
         send({1'b0, 6'd20, 2'b01, 3'd2});
         count("word with en low loaded");
 
-        send({1'b1, 6'd33, 2'b00, 3'd5});
+        send({1'b1, 6'd40, 2'b00, 3'd5});
         tick();
         count("word with en high loaded, en risen, q16 still");
+
+        // the takeover, then a word of one step
+        run = 1'b1;
+        repeat (6)
+            q16_period();
+        send({1'b1, 6'd41, 2'b00, 3'd5});
+        count("word taken while running");
+        for (int i = 0; i < 12 && busy !== 1'b0; i++)
+            q16_period();
+        count("walk reached, busy fallen");
 
         $display("reset_unknowns = %0d", unknowns);
         $finish;

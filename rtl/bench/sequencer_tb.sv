@@ -20,6 +20,8 @@ module sequencer_tb;
     localparam int  RANDOM_SEED = 20261;
     localparam int  SETTLE_EDGES = 400;
     localparam real TIME_LIMIT = 5.0e6;
+    // q16 edges from the load edge to the acknowledge of a word with nothing to walk
+    localparam int  HANDSHAKE_EDGES = 4;
 
     logic        rst_n = 1'b1;
     logic        sclk = 1'b0;
@@ -105,6 +107,14 @@ module sequencer_tb;
             step.div = now.div - 1;
         else
             step.gap = target.gap;
+    endfunction
+
+    function automatic int walk_steps(input setting_t from, input setting_t to);
+        walk_steps = 0;
+        while (from != to && walk_steps < 100) begin
+            from = step(from, to);
+            walk_steps++;
+        end
     endfunction
 
     // Ring and divider
@@ -252,6 +262,9 @@ module sequencer_tb;
         return {enable, value.code, value.div, value.gap};
     endfunction
 
+    int  load_q16_edges = 0;
+    real load_time = 0.0;
+
     // Shift a word in and load it. Returns half a period after the load edge.
     task automatic send(input logic [11:0] bits);
         load = 1'b0;
@@ -262,6 +275,8 @@ module sequencer_tb;
         sdi = 1'b0;
         load = 1'b1;
         #(sclk_period / 2) sclk = 1'b1;
+        load_q16_edges = q16_edges;
+        load_time = $realtime;
         #(sclk_period / 2) sclk = 1'b0;
         load = 1'b0;
     endtask
@@ -285,22 +300,26 @@ module sequencer_tb;
         expect_true(busy === 1'b0, $sformatf("busy still high after %0d sclk edges", limit));
     endtask
 
-    // Wait, giving sclk edges, until busy is low and the codes have reached the target, or until the ring has
-    // stopped and the port has seen it.
+    // The codes at the outputs and in the register beside the ring
+    task automatic expect_reached(input setting_t value);
+        expect_true(outputs() == value, $sformatf("busy low with the codes at %s, expected %s", show(outputs()),
+                                                  show(value)));
+        expect_true(ring_code == value.code && ring_div == value.div,
+                    $sformatf("busy low with code %0d /%0d beside the ring, expected %s", ring_code, 2 << ring_div,
+                              show(value)));
+    endtask
+
+    // Wait, giving sclk edges, until busy is low, and check that the codes have reached the target by then.
+    // After a stop, wait until the ring has stopped and the port has seen it.
     task automatic settle();
         int edges;
-        int start;
         wait_busy_low(SETTLE_EDGES, edges);
         if (coming_valid && en) begin
             target = coming;
             coming_valid = 1'b0;
         end
-        start = q16_edges;
         if (en === 1'b1) begin
-            while (outputs() != target && q16_edges - start < SETTLE_EDGES)
-                tick();
-            expect_true(outputs() == target, $sformatf("codes at %s after %0d q16 edges, expected %s",
-                                                       show(outputs()), SETTLE_EDGES, show(target)));
+            expect_reached(target);
         end else begin
             edges = 0;
             while (!ring_stopped() && edges < SETTLE_EDGES) begin
@@ -356,11 +375,11 @@ module sequencer_tb;
     // Load a word while running and check that it is taken and reached, one step per q16 cycle
     task automatic transfer(input setting_t value, output int edges_to_idle);
         int start;
+        coming = value;
+        coming_valid = 1'b1;
         send(word(1'b1, value));
         expect_true(refused === 1'b0, $sformatf("word %s refused", show(value)));
         expect_true(busy === 1'b1, "busy low after a word was taken while running");
-        coming = value;
-        coming_valid = 1'b1;
         start = sclk_edges;
         wait_busy_low(SETTLE_EDGES, edges_to_idle);
         edges_to_idle = sclk_edges - start;
@@ -431,7 +450,8 @@ module sequencer_tb;
         end_case();
     endtask
 
-    // A host whose sclk period is three q16 periods or more sees busy fall at the second sclk edge after the load.
+    // A host whose sclk period is four q16 periods or more, plus one for each step of the walk, sees busy fall at
+    // the second sclk edge after the load.
     task automatic case_acknowledged(output int edges_fast_host);
         int edges;
         int start_steps;
@@ -445,10 +465,17 @@ module sequencer_tb;
         expect_true(steps - start_steps == 22, $sformatf("%0d steps from code 20 /4 gap 2 to code 40 /2 gap 4",
                                                          steps - start_steps));
         sclk_period = SLOW_HOST_SCLK;
+
+        // 31 steps, too many for two edges
+        transfer(setting(int'(min_code(2'b00, 3'd3)), 0, 3), edges);
+        expect_true(edges > 2, $sformatf("busy fell %0d sclk edges after the load, before a walk of 31 steps ended",
+                                         edges));
+
+        // nothing to walk, then one step
         transfer(setting(int'(min_code(2'b00, 3'd3)), 0, 3), edges);
         expect_true(edges == 2, $sformatf("busy fell %0d sclk edges after the load with a %0.0f ns sclk", edges,
                                           SLOW_HOST_SCLK));
-        transfer(setting(int'(min_code(2'b00, 3'd3)), 0, 3), edges);
+        transfer(setting(int'(min_code(2'b00, 3'd3)) + 1, 0, 3), edges);
         expect_true(edges == 2, $sformatf("busy fell %0d sclk edges after the load with a %0.0f ns sclk", edges,
                                           SLOW_HOST_SCLK));
         sclk_period = SLOW_SCLK;
@@ -550,6 +577,94 @@ module sequencer_tb;
         end_case();
     endtask
 
+    // Load a word while running, then give sclk edges until busy falls and check that the word has been reached.
+    // With a 1 ns sclk busy falls within two sclk edges of the acknowledge, so it stays high for exactly four q16
+    // edges plus one for each step. A word given as intruder is loaded after that many q16 edges of the walk,
+    // and must be refused without disturbing it.
+    task automatic load_when_free(input setting_t value, output int busy_q16_edges, output real busy_ns,
+                                  input int intrude_after = 0, input setting_t intruder = '0);
+        int needed = walk_steps(outputs(), value) + HANDSHAKE_EDGES;
+        int edges = 0;
+        int start;
+        real started;
+        logic intruded = 1'b0;
+
+        coming = value;
+        coming_valid = 1'b1;
+        send(word(1'b1, value));
+        expect_true(refused === 1'b0, $sformatf("word %s refused", show(value)));
+        start = load_q16_edges;
+        started = load_time;
+        busy_q16_edges = q16_edges - start;
+        while (busy !== 1'b0 && busy_q16_edges <= needed && edges < 100 * (needed + 1)) begin
+            if (intrude_after > 0 && !intruded && busy_q16_edges >= intrude_after) begin
+                send(word(1'b1, intruder));
+                expect_true(refused === 1'b1, $sformatf("%s loaded during the walk to %s not refused",
+                                                        show(intruder), show(value)));
+                intruded = 1'b1;
+            end else begin
+                tick();
+                edges++;
+            end
+            busy_q16_edges = q16_edges - start;
+        end
+        busy_ns = $realtime - started;
+        expect_true(intrude_after == 0 || intruded, "busy fell before the intruding word could be loaded");
+        expect_true(busy === 1'b0, $sformatf("busy still high %0d q16 edges after %s was loaded", busy_q16_edges,
+                                             show(value)));
+        expect_true(busy_q16_edges == needed, $sformatf("busy high for %0d q16 edges on the way to %s, expected %0d",
+                                                        busy_q16_edges, show(value), needed));
+        target = value;
+        coming_valid = 1'b0;
+        expect_reached(value);
+    endtask
+
+    // Each word is loaded as soon as busy has fallen after the one before
+    task automatic case_next_word(output int longest, output real longest_ns, output setting_t longest_from,
+                                  output setting_t longest_to);
+        setting_t walks[6] = '{setting(5, 1, 4), setting(2, 0, 1), setting(0, 0, 1), setting(63, 3, 0),
+                               setting(0, 0, 1), setting(0, 0, 1)};
+        setting_t orders[6] = '{setting(40, 0, 4), setting(20, 2, 2), setting(20, 0, 0), setting(20, 2, 5),
+                                setting(10, 1, 3), setting(30, 3, 7)};
+        setting_t illegal = setting(30, 2, 7);
+        setting_t was;
+        int edges;
+        real busy_ns;
+
+        begin_case("next_word_at_busy_low");
+        longest = 0;
+        sclk_period = FAST_SCLK;
+
+        // long walks up and down, with a legal word loaded in the middle of the walk up
+        foreach (walks[k]) begin
+            was = outputs();
+            if (walks[k] == setting(63, 3, 0))
+                load_when_free(walks[k], edges, busy_ns, 20, setting(10, 1, 0));
+            else
+                load_when_free(walks[k], edges, busy_ns);
+            if (edges > longest) begin
+                longest = edges;
+                longest_ns = busy_ns;
+                longest_from = was;
+                longest_to = walks[k];
+            end
+        end
+
+        // an illegal word at once, then the next word at once
+        was = outputs();
+        send(word(1'b1, illegal));
+        expect_true(refused === 1'b1, $sformatf("word %s not refused", show(illegal)));
+        expect_true(busy === 1'b0, "busy rose with a refused word");
+        expect_true(outputs() == was, $sformatf("codes moved to %s with a refused word", show(outputs())));
+
+        // divide and gap in both orders against the ring code and each other
+        foreach (orders[k])
+            load_when_free(orders[k], edges, busy_ns);
+
+        sclk_period = SLOW_SCLK;
+        end_case();
+    endtask
+
     task automatic random_setting(inout int seed, output setting_t value);
         value = setting($unsigned($random(seed)) % 64, $unsigned($random(seed)) % 4, $unsigned($random(seed)) % 8);
     endtask
@@ -625,6 +740,10 @@ module sequencer_tb;
 
     initial begin
         int edges_fast_host;
+        int longest;
+        real longest_ns;
+        setting_t longest_from;
+        setting_t longest_to;
 
         case_table();
         case_reset_and_first_word();
@@ -636,6 +755,9 @@ module sequencer_tb;
         case_before_acknowledge();
         case_stop_and_restart();
         case_cancel();
+        case_next_word(longest, longest_ns, longest_from, longest_to);
+        $display("busy high for %0d q16 edges (%0.0f ns) from %s to %s with a 1 ns sclk", longest, longest_ns,
+                 show(longest_from), show(longest_to));
         case_random();
 
         $display("failures = %0d", failures);
