@@ -127,7 +127,8 @@ registers and the die.
 Results
 -------
 
-From one run of ``make flow`` outside CI, on rtl/sequencer.sv and rtl/legality.svh as committed in b4ae7f3:
+From one run of ``signoff sim signoff/anaphix.toml flow --corner tt`` (the bench that ``make flow`` runs) outside
+CI, on rtl/sequencer.sv and rtl/legality.svh as committed in 1f14702:
 
 .. list-table::
    :header-rows: 1
@@ -138,24 +139,50 @@ From one run of ``make flow`` outside CI, on rtl/sequencer.sv and rtl/legality.s
      - Slack
    * - slow
      - setup
-     - owned to the output sel[15] (q16)
-     - 1.813 ns
+     - owned to the output gap[1] (q16)
+     - 1.474 ns
    * - slow
      - hold
-     - request_sync[0] to request_sync[1] (q16)
-     - 0.208 ns
+     - run_sync[0] to run_sync[1] (sclk)
+     - 0.210 ns
    * - fast
      - setup
-     - owned to the output sel[15] (q16)
-     - 2.955 ns
+     - owned to the output gap[1] (q16)
+     - 2.806 ns
    * - fast
      - hold
-     - request_sync[0] to request_sync[1] (q16)
-     - 0.058 ns
+     - run_sync[0] to run_sync[1] (sclk)
+     - 0.060 ns
 
-That gives setup_slack_ns = 1.813, hold_slack_ns = 0.058 and violations = 0 (0 DRC violations after the
-router's fourth iteration, 0 antenna violations). The flow's own final report has no slew, capacitance or
+That gives setup_slack_ns = 1.474, hold_slack_ns = 0.060 and violations = 0 (0 DRC violations after the
+router's third iteration, 0 antenna violations). The flow's own final report has no slew, capacitance or
 fanout violation.
+
+The clock-to-output delays of en and the codes in outputs.rpt of the same run, over every output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From
+     - Earliest
+     - Latest
+   * - slow
+     - q16
+     - 0.906 ns (trim[3])
+     - 2.326 ns (gap[1])
+   * - slow
+     - sclk
+     - 0.933 ns (sel[1])
+     - 1.703 ns (sel[8])
+   * - fast
+     - q16
+     - 0.386 ns (trim[3])
+     - 0.994 ns (gap[1])
+   * - fast
+     - sclk
+     - 0.400 ns (sel[1])
+     - 0.723 ns (sel[8])
 
 .. list-table::
    :header-rows: 1
@@ -163,14 +190,15 @@ fanout violation.
    * - Layout
      - Value
    * - Die
-     - 203.82 x 203.82 um, core 28,022 um² at 41 % once the tree and repair buffers are in
+     - 207.08 x 207.08 um, core 29,148 um² at 41 % once the tree and repair buffers are in
    * - Cells (fill left out)
-     - 654: 106 registers, 400 gates, 22 inverters, 38 clock buffers, 6 clock inverters, 82 repair buffers
+     - 684: 107 registers, 432 gates, 18 inverters, 38 clock buffers, 5 clock inverters, 84 repair buffers
    * - Wire
-     - 16.7 mm, on Metal2 to Metal4
+     - 17.7 mm, on Metal2 to Metal4
    * - CPU time of the whole run
-     - 138.8 s (user 125.9 s, sys 12.8 s). A second run gave the same figures in 148.4 s of CPU, on a machine
-       shared with other runs
+     - 187.9 s (user 167.5 s, sys 20.4 s), on a machine shared with other runs
+
+The picture below is of an earlier run, on the RTL of b4ae7f3.
 
 .. image:: sequencer_layout.png
    :alt: The routed sequencer
