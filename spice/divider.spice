@@ -39,9 +39,6 @@ xt8 q4 enb out8 vdd vss divider_toggle wn=0.4u wp=0.6u
 xi8 out8 q8 vdd vss inv wn=0.5u wp=1u
 xt16 q8 enb out16 vdd vss divider_toggle wn=0.4u wp=0.6u
 xi16 out16 tap16 vdd vss inv wn=0.5u wp=1u
-xcw2 tap2 vss cparasitic c=2f
-xcw4 q4 vss cparasitic c=3f
-xcw8 q8 vss cparasitic c=3f
 
 * tap buffers
 * q2 clocks the four long-gap flip-flops, q16 clocks logic of about 20 fF
@@ -49,8 +46,6 @@ xb2a tap2 q2n vdd vss inv wn=0.6u wp=1.2u
 xb2b q2n q2 vdd vss inv wn=1.5u wp=3u
 xb16a tap16 q16n vdd vss inv wn=0.5u wp=1u
 xb16b q16n q16 vdd vss inv wn=1.5u wp=3u
-xcwq2 q2 vss cparasitic c=5f
-xcwq16 q16 vss cparasitic c=5f
 
 * select register
 * The master follows div1..0 while q16 is high and the slave only in the last
@@ -83,5 +78,4 @@ xo1 pick2 pick4 pick24 vdd vss nand2 wn=0.72u wp=1.12u
 xo2 pick8 pick16 pick816 vdd vss nand2 wn=0.72u wp=1.12u
 xo3 pick24 pick816 muxb vdd vss nor2 wn=0.72u wp=2.24u
 xo4 muxb clkout vdd vss inv wn=1u wp=2u
-xcwo clkout vss cparasitic c=5f
 .ends divider
