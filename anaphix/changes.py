@@ -17,7 +17,7 @@ SECOND_GAP = 2
 # The first change is loaded a quarter of a q16 period after a q16 rising edge, the second at 0.7 of one.
 OFFSETS = (0.25, 0.7)
 Q16_EDGES_BEFORE_RETURN = 1   # after busy falls, once the first change is at the blocks
-RUN_Q16 = 17                  # q16 periods from en to the end: both walks, four steps and a judged stretch
+RUN_Q16 = 18                  # q16 periods from en to the end: both walks, four steps and a judged stretch
 JUDGED_PERIODS = 2            # output periods before each window's end whose frequency is judged
 FREQUENCY_ERROR = chain.FREQUENCY_ERROR
 

@@ -53,7 +53,7 @@ significant bit first, at rising sclk edges with load low. A rising sclk edge wi
 While the ring is stopped, the codes reach the blocks at once and en rises at the next sclk edge, so the first
 phase already runs at the target codes. A word loaded while the ring runs is walked in one step per q16 cycle, in
 an order that keeps every intermediate setting legal, and busy stays high until the codes at the blocks are the
-word's. That is up to 71 q16 periods for the longest walk (code 0 at /2 to code 63 at /16), and the host gives
+word's. That is up to 72 q16 periods for the longest walk (code 0 at /2 to code 63 at /16), and the host gives
 sclk edges while it waits. A word loaded while busy is high is refused. A word with en clear stops the ring,
 busy or not. The phase in progress ends at its own clock edge, no new phase starts, and then the
 stage is parked again.

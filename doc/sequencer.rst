@@ -12,8 +12,8 @@ once busy is low never meets a walk in progress.
 A typical session: the host loads a word with en high while the ring is stopped. The codes appear at the outputs
 at the load edge, with no q16 edge, and en rises at the next sclk edge. run rises, q16 starts, and the q16 domain
 takes over the codes without changing them. A later word crosses into the q16 domain through the shadow register,
-and the ring code moves one code per q16 cycle towards it. busy falls one q16 cycle after the last step, and the
-host then loads the next word. A word with en low stops the ring.
+and the ring code moves one code per q16 cycle towards it. busy falls two q16 cycles after the last step, once
+every block runs at the new codes, and the host then loads the next word. A word with en low stops the ring.
 
 Ports and word
 --------------
@@ -149,16 +149,16 @@ for. The shift register takes sdi at those edges, which does no harm because the
    * - Direct write with en 0
      - None: busy stays low
    * - Word taken while running
-     - Until busy is low. For a walk of N steps the q16 domain acknowledges the word at the (N + 4)th q16
+     - Until busy is low. For a walk of N steps the q16 domain acknowledges the word at the (N + 5)th q16
        rising edge after the load edge, and busy falls at the second sclk edge after that. With an sclk period
-       of N + 4 q16 periods or more this is the second edge after the load edge.
+       of N + 5 q16 periods or more this is the second edge after the load edge.
    * - Stop word
      - Until busy is low: up to about one output period for run to fall, then 2 edges for the synchroniser
 
 A walk has at most 67 steps: 63 of the ring code, 3 of the divide ratio and 1 of the gap. An example is code 0,
-/2, gap 1 to code 63, /16, gap 0, for which busy stays high for 71 q16 edges. In the testbench's ring at typical
-that is 3.0 us, about 3,000 sclk edges for a host that ticks at 1 ns. A word whose codes equal the running ones has
-nothing to walk and holds busy for 4 q16 edges.
+/2, gap 1 to code 63, /16, gap 0, for which busy stays high for 72 q16 edges. In the testbench's ring at typical
+that is 3.1 us, about 3,100 sclk edges for a host that ticks at 1 ns. A word whose codes equal the running ones has
+nothing to walk and holds busy for 5 q16 edges.
 
 Right after en rises the q16 domain first spends four q16 edges leaving reset and taking over, so a word loaded
 then is taken at the fifth q16 edge at the earliest. At typical the slowest q16 period is about 74 ns (code 63), so
@@ -489,7 +489,7 @@ q16, and passes them while run is low. Monitors check at every q16 rising edge a
        ring has stopped, the restart word holds for 40 q16 edges, and the next transfer is taken.
    * - next_word_at_busy_low
      - With a 1 ns sclk every word is loaded as soon as busy falls after the one before, and busy must be high for
-       exactly N + 4 q16 edges for a walk of N steps. The words are code 5, /4, gap 4, then code 2, /2, gap 1,
+       exactly N + 5 q16 edges for a walk of N steps. The words are code 5, /4, gap 4, then code 2, /2, gap 1,
        then the longest walks (code 0, /2, gap 1 to code 63, /16, gap 0 and back), a word with nothing to walk, an
        illegal word, and six walks in which the divide ratio and the gap move before and after the ring code and
        before and after each other. A legal word loaded 20 q16 edges into the walk up is refused and leaves the
@@ -518,9 +518,9 @@ Results of ``signoff sim signoff/anaphix.toml logic --corner tt``, about 5 s:
    * - Random words
      - 251 taken, 91 refused, 27 stops, 16 cancelled transfers
    * - busy after a word taken while running, 20 ns sclk, 32 ns q16
-     - falls 55 sclk edges after the load edge (22 steps)
+     - falls 57 sclk edges after the load edge (22 steps)
    * - busy for the longest walk, 1 ns sclk
-     - high for 71 q16 edges (3026 ns), code 0, /2, gap 1 to code 63, /16, gap 0
+     - high for 72 q16 edges (3100 ns), code 0, /2, gap 1 to code 63, /16, gap 0
 
 The planted fault tests/faults/gap_before_period.patch applies every gap change first, a longer gap too. In a copy
 of the project with the patch applied, ``signoff sim signoff/anaphix.toml logic --corner tt`` counted 537

@@ -72,6 +72,7 @@ module sequencer (
     logic [1:0]  request_sync;
     logic        acknowledge;
     logic        taken;
+    logic        settled;
     logic        reached;
     logic        copied;
     logic        owned;
@@ -205,6 +206,7 @@ module sequencer (
             request_sync <= 2'b00;
             acknowledge  <= 1'b0;
             taken        <= 1'b0;
+            settled      <= 1'b0;
             copied       <= 1'b0;
             owned        <= 1'b0;
             ring_code    <= SLOWEST_CODE;
@@ -232,16 +234,21 @@ module sequencer (
                 owned       <= copied;
 
             end else begin
-                // The shadow register holds still until the acknowledge has returned. We acknowledge one q16 edge
-                // after the last step, so the code register beside the ring has taken the codes at the falling
-                // edge in between before busy can fall.
+                // The shadow register holds still until the acknowledge has returned. We acknowledge two q16 edges
+                // after the last step. The code register beside the ring takes the codes at the falling edge after
+                // it, the divider's select lands at the end of that q16 cycle, and the non-overlap generator hands
+                // a new gap code from one delay path to the other within the next clk period, so at /16 every
+                // block runs at the word's codes by the second edge.
                 if (request_sync[1] != acknowledge) begin
                     if (!taken) begin
                         {target_code, target_div, target_gap} <= shadow;
                         taken <= 1'b1;
+                    end else if (reached && !settled) begin
+                        settled <= 1'b1;
                     end else if (reached) begin
                         acknowledge <= !acknowledge;
                         taken       <= 1'b0;
+                        settled     <= 1'b0;
                     end
                 end
 

@@ -2,8 +2,8 @@
 .include gates.spice
 
 .subckt code_register dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11 dsel12 dsel13 dsel14
-+ dsel15 dtrim1 dtrim2 dtrim3 q16 run sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
-+ sel15 trim1 trim2 trim3 vdd vss
++ dsel15 dtrim1 dtrim2 dtrim3 dgap0 dgap1 dgap2 q16 run sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 trim1 trim2 trim3 gap0 gap1 gap2 vdd vss
 
 * open window
 * The latches open for about three slow inverter delays after q16 falls, half a q16 period after the
@@ -41,4 +41,10 @@ xsel15 dsel15 open openb sel15 selb15 vdd vss latch wn=0.36u wp=0.5u
 xtrim1 dtrim1 open openb trim1 trimb1 vdd vss latch wn=0.36u wp=0.5u
 xtrim2 dtrim2 open openb trim2 trimb2 vdd vss latch wn=0.36u wp=0.5u
 xtrim3 dtrim3 open openb trim3 trimb3 vdd vss latch wn=0.36u wp=0.5u
+
+* The gap code takes the same window, so its bits never reach the non-overlap
+* generator while they move. Each drives three minimum latch inputs.
+xgap0 dgap0 open openb gap0 gapb0 vdd vss latch wn=0.36u wp=0.5u
+xgap1 dgap1 open openb gap1 gapb1 vdd vss latch wn=0.36u wp=0.5u
+xgap2 dgap2 open openb gap2 gapb2 vdd vss latch wn=0.36u wp=0.5u
 .ends code_register

@@ -52,8 +52,8 @@ xnr q phase vss vss nfet w=0.36u
 
 * One delay path: done rises a gap after the phase ends and falls as soon as
 * the phase starts. The gap code is latched while the phase is active (every
-* tap blocks then) or while the generator is idle.
-.subckt nonoverlap_path fast phase phaseb q2 gap0 gap1 gap2 idle done vdd vss
+* tap blocks then) or while the generator is idle, and held on sel0..sel2.
+.subckt nonoverlap_path fast phase phaseb q2 gap0 gap1 gap2 idle done sel0 sel1 sel2 vdd vss
 xshut phase idle shut vdd vss nor2 wn=0.36u wp=1u
 xopen shut open vdd vss inv wn=0.36u wp=0.72u
 xg0 gap0 open shut sel0 sel0b vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
@@ -152,8 +152,23 @@ xdp dnand dphase vdd vss inv wn=1u wp=2u
 xdq dnand dreset vdd vss inv wn=1.5u wp=3u
 xdr dreset dresetb vdd vss inv wn=1.5u wp=3u
 xdo dnand dout vdd vss inv wn=1u wp=2u
-xtpath tphase treset tresetb q2 gap0 gap1 gap2 idle tdone vdd vss nonoverlap_path
-xdpath dphase dreset dresetb q2 gap0 gap1 gap2 idle ddone vdd vss nonoverlap_path
+xtpath tphase treset tresetb q2 held0 held1 held2 idle tdone tsel0 tsel1 tsel2 vdd vss nonoverlap_path
+xdpath dphase dreset dresetb q2 tsel0 tsel1 tsel2 idle ddone dsel0 dsel1 dsel2 vdd vss nonoverlap_path
+
+* gap code hand-over
+* A latch that closes while its bits move can take a code that was never
+* written. The code register lets the bits move only a few gate delays after
+* q16 falls, which is a clk falling edge, so they settle in the clk low time.
+* The hold latches here follow them while PhiD is active and close as PhiD
+* ends on clk rising. PhiT's path takes the held code while PhiT is active,
+* and PhiD's path takes PhiT's latched code while PhiD is active, so every
+* latch copies from one that is shut, as in a master-slave pair, and both
+* gaps of a period use the same code.
+xhshut dphase idle hshut vdd vss nor2 wn=0.36u wp=1u
+xhopen hshut hopen vdd vss inv wn=0.36u wp=0.72u
+xh0 gap0 hopen hshut held0 heldb0 vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
+xh1 gap1 hopen hshut held1 heldb1 vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
+xh2 gap2 hopen hshut held2 heldb2 vdd vss latch wn=0.36u wp=0.5u wno=0.36u wpo=0.5u
 * reset lines and done nets run along the chains
 xw1 treset vss cparasitic c=3f
 xw2 tresetb vss cparasitic c=3f

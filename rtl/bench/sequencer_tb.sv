@@ -21,7 +21,7 @@ module sequencer_tb;
     localparam int  SETTLE_EDGES = 400;
     localparam real TIME_LIMIT = 5.0e6;
     // q16 edges from the load edge to the acknowledge of a word with nothing to walk
-    localparam int  HANDSHAKE_EDGES = 4;
+    localparam int  HANDSHAKE_EDGES = 5;
 
     logic        rst_n = 1'b1;
     logic        sclk = 1'b0;
