@@ -10,8 +10,9 @@ import numpy as np
 from . import codes, cosim, frequency, model, ngspice, waveform
 
 VT_RISE = (0.0, 1e-9)            # vt comes up first
-VDD_RISE = (1.5e-9, 2.5e-9)      # then vdd, with en low: parked
-EN_RISE = 8e-9
+VDD_RISE = (1.5e-9, 21.5e-9)     # then vdd, with en low: parked, at the fastest ramp that the datasheet allows
+RESET_RELEASE = 22e-9            # the host holds the sequencer in reset until vdd is up
+EN_RISE = 23e-9                  # en through a source, where the sequencer is not in the run
 CYCLES = 5
 CHECKED = 2                      # last cycles that the error count judges
 LEVEL_ERROR = 25e-3              # V, the specification's high-level limit, used for lows too
@@ -21,7 +22,7 @@ LONG_GAP = 6                     # two ring periods, timed by q2
 PARKED = 0.9                     # share of vt that the complement loads hold while parked
 TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 MODEL_TABLES = "doc/model"        # the model's code tables, as a user picks a code
-STEP_CAP = 40e-12
+STEP_CAP = 20e-12
 LOADS = ("lt", "ltb", "ld", "ldb")
 
 
@@ -49,11 +50,11 @@ def ramp(start, stop, level):
     return f"pwl(0 0 {start:.4g} 0 {stop:.4g} {level})" if start > 0 else f"pwl(0 0 {stop:.4g} {level})"
 
 
-def circuit(code, ratio, gap_code, vt, vdd, enable=None):
+def circuit(code, ratio, gap_code, vt, vdd, enable=None, delay=10e-12):
     """Supplies, the top level with its loads, and its controls: the enable source (a pwl) and the codes from the
     vdd ramp on, or with enable None the sequencer in Icarus, which its host drives."""
     if enable is None:
-        controls = cosim.logic_lines(vdd) + "\ncbusy busy 0 1f\ncrefused refused 0 1f"
+        controls = cosim.logic_lines(vdd, delay) + "\ncbusy busy 0 1f\ncrefused refused 0 1f"
     else:
         levels = codes.ring_levels(code)
         levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
@@ -78,7 +79,7 @@ cq16 q16 0 20f
 def enable_expected():
     """When the host's first word raises en: reset released, twelve bits and load shifted, then the edges after
     load."""
-    return cosim.RESET_RELEASE + (cosim.EDGES_BEFORE_WORD + 13 + cosim.EDGES_AFTER_LOAD) * cosim.PORT_PERIOD
+    return RESET_RELEASE + (cosim.EDGES_BEFORE_WORD + 13 + cosim.EDGES_AFTER_LOAD) * cosim.SHIFT_PERIOD
 
 
 def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
@@ -86,11 +87,13 @@ def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
     saved = " ".join([*(f"v(xdut.{name})" for name in ("ring", "clk", "q2", "q4", "q8")), "v(q16)", "v(en)", "v(vdd)",
                       *(f"v(load_{name[1:]})" for name in LOADS), "i(vvdd)", "i(vvt)"])
     body = f"""{circuit(code, ratio, gap_code, vt, vdd)}
-* The time step is capped at 40 ps. Against a 20 ps cap that read the output 0.15 % slow and the power 0.8 % high
-* at typical, vt 1.2 V, 60 and 350 MHz, with every other figure the same, in 9 to 14 % fewer time points.
-* A 100 ps cap read the output 2 % slow and the power 5 % low at slow and 350 MHz.
+* ngspice tightens trtol from 7 to 1 in a deck with XSPICE devices, which took 1.5 to 1.8 times the time points
+* here. With trtol at 7 and the step capped at 20 ps, the output at typical, vt 1.2 V and 350 MHz read 340.5 MHz
+* and 3.42 mW against 341.3 MHz and 3.39 mW with trtol at 1 and a 40 ps cap, in 19 % fewer time points, and the
+* same within 0.05 % at 60 MHz. trtol at 7 with the 40 ps cap read 1.3 % slow and 5.7 % high.
 .control
 save {saved}
+set xtrtol=7
 tran {STEP_CAP:.3g} {stop:.4g}
 set wr_singlescale
 set wr_vecnames
@@ -226,7 +229,7 @@ def main():
     print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nmodel_mhz = {expected / 1e6:.6g}")
 
     _, _, folder = ngspice.signoff_files()
-    cosim.compile_host([cosim.Word(1, code, ratio, gap_code)], folder)
+    cosim.compile_host([cosim.Word(1, code, ratio, gap_code)], folder, RESET_RELEASE)
     ngspice.run(chain_deck(code, ratio, gap_code, fout, vt, vdd, top), "chain")
     report(measure(waveform.read(folder / "chain.txt"), vt, vdd, fout))
     return 0

@@ -20,6 +20,10 @@ Q16_EDGES_BEFORE_RETURN = 1   # after busy falls, once the first change is at th
 RUN_Q16 = 18                  # q16 periods from en to the end: both walks, four steps and a judged stretch
 JUDGED_PERIODS = 2            # output periods before each window's end whose frequency is judged
 FREQUENCY_ERROR = chain.FREQUENCY_ERROR
+# The sequencer's latest output after q16 rises in the routed flow (flow/timing.tcl, outputs.rpt, 5 % derate): gap1
+# at both corners. d_cosim takes one delay for every output, so each corner takes its latest, and tt takes the
+# slow one, the flow having no typical corner.
+SEQUENCER_DELAY = {"slow": 2.326e-9, "tt": 2.326e-9, "fast": 0.994e-9}
 
 
 def words(q16_period):
@@ -39,15 +43,16 @@ def targets():
 CONTROLS = [*(f"sel{k}" for k in range(1, 16)), "trim1", "trim2", "trim3"]
 
 
-def changes_deck(stop, vt, vdd, top):
+def changes_deck(stop, vt, vdd, top, delay):
     saved = " ".join(["v(q16)", "v(en)", "v(vdd)", "v(busy)", "v(refused)", "v(div0)", "v(div1)", "v(gap0)",
                       "v(gap1)", "v(gap2)", *(f"v(xdut.{name})" for name in CONTROLS),
                       *(f"v(load_{name[1:]})" for name in chain.LOADS)])
-    body = f"""{chain.circuit(CODE, FIRST_RATIO, 0, vt, vdd)}
-* time step capped as in the chain bench
+    body = f"""{chain.circuit(CODE, FIRST_RATIO, 0, vt, vdd, delay=delay)}
+* time step and trtol as in the chain bench
 .control
 save {saved}
-tran 20p {stop:.4g}
+set xtrtol=7
+tran {chain.STEP_CAP:.3g} {stop:.4g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -128,8 +133,10 @@ def main():
     stop = chain.enable_expected() + RUN_Q16 * q16_period
 
     _, _, folder = ngspice.signoff_files()
-    cosim.compile_host(words(q16_period), folder)
-    ngspice.run(changes_deck(stop, vt, vdd, top), "changes")
+    cosim.compile_host(words(q16_period), folder, chain.RESET_RELEASE)
+    delay = SEQUENCER_DELAY[os.environ["SIGNOFF_CORNER"]]
+    print(f"sequencer_delay_ns = {delay * 1e9:.4g}")
+    ngspice.run(changes_deck(stop, vt, vdd, top, delay), "changes")
     chain.report(measure(waveform.read(folder / "changes.txt"), vt, vdd, ring_mhz_at))
     return 0
 

@@ -111,7 +111,7 @@ option numdgt=7
 wrdata gaps.txt v(pt) v(pd) v(load_t) v(load_d)
 .endc
 """
-    return ngspice.deck("gap codes 0 to 5 with the output stage", body)
+    return ngspice.deck("gap codes 0 to 5 with the output stage", body, ngspice.first_stage())
 
 
 def measure_gaps(columns, schedule, vdd, vt):
@@ -192,7 +192,7 @@ tran 2p 1.1n 0 2p
 {_slews(vdd)}
 .endc
 """
-    return ngspice.deck("noise and slews of a ring stage and the ring's output buffers", body)
+    return ngspice.deck("noise and slews of a ring stage and the ring's output buffers", body, ngspice.first_stage())
 
 
 def _thresholds(half, vdd):

@@ -9,8 +9,11 @@ from . import codes, ngspice
 
 RTL = ("rtl/sequencer.sv",)
 INCLUDE = "rtl"
-RESET_RELEASE = 3e-9     # after vdd is up
-PORT_PERIOD = 1e-9       # sclk while a word is shifted in
+# The logic has no delays, so while a word is shifted in only the order of the edges counts. While the host waits
+# for busy it ticks at the port's rated 50 MHz, because every event inside Icarus is a moment that ngspice must
+# not step back across.
+SHIFT_PERIOD = 0.25e-9
+WAIT_PERIOD = 20e-9
 EDGES_BEFORE_WORD = 2    # sclk edges that release the port domain from reset
 EDGES_AFTER_LOAD = 1     # sclk edges from load to en
 OUTPUTS = [*(f"sel{k}" for k in range(1, 16)), "trim1", "trim2", "trim3", "div0", "div1", "gap0", "gap1", "gap2"]
@@ -34,14 +37,14 @@ class Word:
         return self.enable << 11 | self.code << 5 | div1 << 4 | div0 << 3 | self.gap_code
 
 
-def host(words):
-    """A Verilog module with the sequencer and a host that resets it and loads words through the port. Its
-    ports are scalars, in the order that the d_cosim instance lists its vectors, and the codes leave it inverted
-    for the drivers."""
-    half = PORT_PERIOD / 2 * 1e9
+def host(words, reset_release):
+    """A Verilog module with the sequencer and a host that releases its reset at reset_release (seconds) and loads
+    words through the port. Its ports are scalars, in the order that the d_cosim instance lists its vectors, and
+    the codes leave it inverted for the drivers."""
+    half, waiting = SHIFT_PERIOD / 2 * 1e9, WAIT_PERIOD / 2 * 1e9
     sends = []
     for word in words:
-        sends.append("        while (busy) tick;")
+        sends.append("        while (busy) wait_tick;")
         if word.q16_edges:
             sends.append(f"        repeat ({word.q16_edges}) @(posedge q16);")
         if word.offset:
@@ -70,12 +73,18 @@ module chain_logic(input q16, input run, {outputs});
 
     initial #0.1 ready = 1'b1;
 
-    // The port clock runs only while the host shifts a word or waits for busy to fall. Every event inside
-    // Icarus is a moment that ngspice must not step back across, so the host keeps them few.
+    // The port clock runs only while the host shifts a word or waits for busy to fall.
     task tick;
         begin
             #{half:.4f} sclk = 1'b1;
             #{half:.4f} sclk = 1'b0;
+        end
+    endtask
+
+    task wait_tick;
+        begin
+            #{waiting:.4f} sclk = 1'b1;
+            #{waiting:.4f} sclk = 1'b0;
         end
     endtask
 
@@ -95,7 +104,7 @@ module chain_logic(input q16, input run, {outputs});
     // a falling rst_n, so that the asynchronous reset acts
     initial begin
         #0.05 rst_n = 1'b0;
-        #{RESET_RELEASE * 1e9 - 0.05:.4f} rst_n = 1'b1;
+        #{reset_release * 1e9 - 0.05:.4f} rst_n = 1'b1;
         repeat ({EDGES_BEFORE_WORD}) tick;
 {chr(10).join(sends)}
     end
@@ -114,12 +123,12 @@ def _bits():
         yield f"gap{k}", "gap", k
 
 
-def compile_host(words, folder, root=Path.cwd()):
+def compile_host(words, folder, reset_release, root=Path.cwd()):
     """Compile the sequencer and its host into folder/chain_logic.vvp; a compile error raises SimulationError."""
     if shutil.which("iverilog") is None:
         raise ngspice.SimulationError("iverilog is not installed")
     source = folder / "chain_logic.v"
-    source.write_text(host(words))
+    source.write_text(host(words, reset_release))
     rtl = [str(root / path) for path in RTL]
     done = subprocess.run(["iverilog", "-g2012", "-I", str(root / INCLUDE), "-o", "chain_logic.vvp", source.name, *rtl],
                           cwd=folder, capture_output=True, text=True)
@@ -128,14 +137,14 @@ def compile_host(words, folder, root=Path.cwd()):
     return folder / "chain_logic.vvp"
 
 
-def logic_lines(vdd):
+def logic_lines(vdd, delay=10e-12):
     """Bridges, the d_cosim instance and one inverter for each control output, which drives the blocks from vdd as
-    a standard cell would."""
+    a standard cell would. delay (seconds) is the sequencer's clock-to-output delay, one figure for every output."""
     digital = ["den", *(f"d{name}" for name in OUTPUTS)]
     lines = [
         f".model logic_in adc_bridge(in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=1p fall_delay=1p)",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=30p t_fall=30p)",
-        '.model sequencer_host d_cosim(simulation="ivlng" sim_args=["chain_logic.vvp"] delay=10p)',
+        f'.model sequencer_host d_cosim(simulation="ivlng" sim_args=["chain_logic.vvp"] delay={delay * 1e12:.4g}p)',
         "alogic_in [q16 run] [dq16 drun] logic_in",
         f"alogic [dq16 drun] [{' '.join(digital)} dbusy drefused] sequencer_host",
         f"alogic_out [{' '.join(digital)} dbusy drefused] [{' '.join(name[1:] + '_n' for name in digital)} busy refused] logic_out",

@@ -83,7 +83,7 @@ tran {step:.4g} {stop:.4g}
 {period_measures(f"{vdd / 2:.4g}", divider)}
 .endc
 """
-    return ngspice.deck(f"ring oscillator at code {code}", body)
+    return ngspice.deck(f"ring oscillator at code {code}", body, ngspice.first_stage())
 
 
 def session_deck(runs, vdd, step):
@@ -101,7 +101,7 @@ save v(ring)
 {chr(10).join(lines)}
 .endc
 """
-    return ngspice.deck(f"ring oscillator at codes {', '.join(str(code) for code, _ in runs)}", body)
+    return ngspice.deck(f"ring oscillator at codes {', '.join(str(code) for code, _ in runs)}", body, ngspice.first_stage())
 
 
 def ring_run(code, stop, vdd, divider=False, step=FIRST_STEP):

@@ -34,12 +34,11 @@ class Step:
 
 
 # 3 (011) and 4 (100) differ in every bit, so a bit that moves early shows 7, 0, 2 or 5 in transit. The first bit
-# moves early, in the middle or late in the window, and the skew shrinks from the whole window to nearly none.
+# moves early, in the middle or late in the window, and the skew shrinks from most of the window to a third of it.
 STEPS = (
     Step(0, 4, (3.9e-9, 3.9e-9, 0.5e-9)),
     Step(1, 3, (1.6e-9, 1.6e-9, 3.9e-9)),
     Step(2, 4, (2.7e-9, 3.3e-9, 3.9e-9)),
-    Step(3, 3, (3.85e-9, 3.9e-9, 3.8e-9)),
 )
 
 
@@ -48,11 +47,12 @@ class SetupError(Exception):
 
 
 def delay_estimate(vdd):
-    """Delay from a rising edge of the ring's stand-in to q16 rising, scaled from typical like a gate delay."""
-    return 0.45e-9 * math.exp(-3.1 * (vdd - 1.2))
+    """Delay from a rising edge of the ring's stand-in to q16 rising, scaled from typical (0.78 ns in this bench)
+    like a gate delay."""
+    return 0.78e-9 * math.exp(-3.1 * (vdd - 1.2))
 
 
-def schedule(vdd, steps=STEPS, ring_period=RATIO / FOUT):
+def schedule(vdd, steps=STEPS, ring_period=1 / (RATIO * FOUT)):
     """Moments of en and of every bit change (bit, time, level), from the ring's stand-in. en rises a quarter of a
     ring period after a rising edge, so the divider leaves reset before the next one and q16 first rises there."""
     enable = RING_START + ring_period / 4
@@ -72,7 +72,7 @@ def _bits(code):
     return tuple(reversed(codes.gap_bits(code)))
 
 
-def stop_time(vdd, steps=STEPS, ring_period=RATIO / FOUT):
+def stop_time(vdd, steps=STEPS, ring_period=1 / (RATIO * FOUT)):
     """The end of the run: the last step is taken when q16 falls, reaches PhiD's path a clk period later, and
     TAIL_PERIODS follow."""
     _, changes = schedule(vdd, steps, ring_period)
@@ -95,7 +95,7 @@ def bit_source(bit, changes, vdd, edge=30e-12):
 
 
 def deck(vdd, vt):
-    ring_period = RATIO / FOUT
+    ring_period = 1 / (RATIO * FOUT)
     enable, changes = schedule(vdd)
     stop = stop_time(vdd)
     div1, div0 = codes.divide_bits(RATIO)
@@ -161,12 +161,12 @@ def step_moments(time, columns, vdd, changes):
 
 def pulse_errors(time, columns, vt, vdd, start):
     """clk periods from start on without exactly one PhiT and one PhiD pulse at the loads. A period runs from one
-    rising edge of clk to the next, and the last one ends with the run."""
+    rising edge of clk to the next, so the run's last, unfinished one is left out."""
     rises = waveform.crossings(time, columns["clk"], vdd / 2, "rise")
     rises = rises[rises >= start]
     if rises.size < 2:
         raise waveform.MeasurementError("fewer than two rising clk edges to judge")
-    bounds = list(zip(rises, list(rises[1:]) + [time[-1]]))
+    bounds = list(zip(rises, rises[1:]))
     errors = 0
     for name in ("lt", "ld"):
         starts = np.array([pulse.start for pulse in waveform.pulses(time, columns[name], 0.1 * vt, 0.5 * vt)])

@@ -35,6 +35,21 @@ def deck(title, body, includes=()):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
+# The divider's first stage loads the ring in several benches, as in the circuit. Its subcircuits come from their
+# own files, because a drawn divider reaches a bench as one flat netlist.
+FIRST_STAGE = ("spice/gates.spice", "spice/divider_toggle.spice")
+
+
+def first_stage(root=None):
+    """The files that define the divider's toggle stage and the shared gates, for a deck's includes."""
+    root = Path.cwd() if root is None else Path(root)
+    found = [root / name for name in FIRST_STAGE]
+    for path in found:
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    return found
+
+
 def run(text, name):
     """Run one deck in the bench's folder and return its log. Any error raises SimulationError."""
     _, _, folder = signoff_files()

@@ -3,7 +3,8 @@
 
 .param period={1/fout}
 .param vddon=4n
-.param ramp=10n
+* vdd rises from 0 at the fastest ramp that the datasheet allows
+.param ramp=20n
 .param enable={vddon + ramp + 3n}
 .param firstclk={enable + 0.75*period - 0.7n}
 .param vddoff={enable + 4*period}

@@ -99,7 +99,8 @@ def test_a_missing_control_fails():
 
 
 def test_host_loads_each_word_when_the_sequencer_is_free():
-    text = cosim.host(changes.words(40 * NS))
-    assert text.count("while (busy) tick;") == 3
+    text = cosim.host(changes.words(40 * NS), 22 * NS)
+    assert text.count("while (busy) wait_tick;") == 3
+    assert "#21.9500 rst_n = 1'b1;" in text
     assert text.count("send(12'h") == 3
     assert "send(12'h" + format(changes.words(40 * NS)[1].bits(), "03x") in text

@@ -22,7 +22,7 @@ def run_host(words, folder, root=ROOT):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    (folder / "chain_logic.v").write_text(cosim.host(words))
+    (folder / "chain_logic.v").write_text(cosim.host(words, 3e-9))
     rtl = [str(root / path) for path in cosim.RTL]
     subprocess.run(["iverilog", "-g2012", "-I", str(root / cosim.INCLUDE), "-o", "top.vvp", str(TOP),
                     "chain_logic.v", *rtl], cwd=folder, check=True)
