@@ -18,22 +18,25 @@ main: layout
 	signoff sim $(CONFIG) chain --corner tt --at fout=350e6 --at vt=1.2 --out build/main
 	$(PYTHON) -m anaphix.plot build/main build/phases.png
 
-# the drawn output stage, build/gds/output_stage.gds, and its extracted netlist with the fingers of each device
+# the drawn blocks in build/gds, and the output stage's extracted netlist with the fingers of each device
 # merged, which the sign-off simulates
 gds:
 	$(PYTHON) layout/output_stage.py build/gds/output_stage.gds
+	$(PYTHON) layout/ring_oscillator.py build/gds/ring_oscillator.gds
 
 layout: gds
 	signoff extract -D merged= signoff/output_stage.toml output_stage
 	$(PYTHON) layout/merge_fingers.py build/extracted/output_stage.spice build/extracted/output_stage.merged.spice
 
-# the picture in doc/
+# the pictures in doc/
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/output_stage.gds doc/output_stage_layout.png 1200
+	$(PYTHON) layout/picture.py build/gds/ring_oscillator.gds doc/ring_oscillator_layout.png 1200
 
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/output_stage.toml
+	signoff run signoff/ring_oscillator.toml
 
 # the model's table of each corner (doc/model) and the sequencer's legality table (rtl/legality.svh), from the
 # frequency bench's model.json of every corner of a sign-off run

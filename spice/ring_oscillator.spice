@@ -19,7 +19,6 @@ xlag3 lag2 back vdd vss inv wn=0.5u wp=0.8u
 * the loop, the second drives about 3 um of flip-flop gate and the wire.
 xtap start tap vdd vss inv wn=0.72u wp=1.12u
 xbuffer tap ring vdd vss inv wn=1.44u wp=2.24u
-xwire_ring ring vss cparasitic c=3f
 
 * turn enables
 * The pull-down is starved (0.15/1 um), so a rising code releases the old turn
@@ -49,127 +48,100 @@ xforward0 head sel1 forward1 vdd vss nand2
 xturn0 head last0 turned0 vdd vss nand2
 xreturn0 return1 turned0 return0 vdd vss nand2
 xdummy0 turned0 return1 dummy0 vdd vss nand2
-xwire_forward1 forward1 vss cparasitic c=2f
-xwire_return0 return0 vss cparasitic c=2f
 
 * element 1
 xforward1 forward1 sel2 forward2 vdd vss nand2
 xturn1 forward1 last1 turned1 vdd vss nand2
 xreturn1 return2 turned1 return1 vdd vss nand2
 xdummy1 turned1 return2 dummy1 vdd vss nand2
-xwire_forward2 forward2 vss cparasitic c=2f
-xwire_return1 return1 vss cparasitic c=2f
 
 * element 2
 xforward2 forward2 sel3 forward3 vdd vss nand2
 xturn2 forward2 last2 turned2 vdd vss nand2
 xreturn2 return3 turned2 return2 vdd vss nand2
 xdummy2 turned2 return3 dummy2 vdd vss nand2
-xwire_forward3 forward3 vss cparasitic c=2f
-xwire_return2 return2 vss cparasitic c=2f
 
 * element 3
 xforward3 forward3 sel4 forward4 vdd vss nand2
 xturn3 forward3 last3 turned3 vdd vss nand2
 xreturn3 return4 turned3 return3 vdd vss nand2
 xdummy3 turned3 return4 dummy3 vdd vss nand2
-xwire_forward4 forward4 vss cparasitic c=2f
-xwire_return3 return3 vss cparasitic c=2f
 
 * element 4
 xforward4 forward4 sel5 forward5 vdd vss nand2
 xturn4 forward4 last4 turned4 vdd vss nand2
 xreturn4 return5 turned4 return4 vdd vss nand2
 xdummy4 turned4 return5 dummy4 vdd vss nand2
-xwire_forward5 forward5 vss cparasitic c=2f
-xwire_return4 return4 vss cparasitic c=2f
 
 * element 5
 xforward5 forward5 sel6 forward6 vdd vss nand2
 xturn5 forward5 last5 turned5 vdd vss nand2
 xreturn5 return6 turned5 return5 vdd vss nand2
 xdummy5 turned5 return6 dummy5 vdd vss nand2
-xwire_forward6 forward6 vss cparasitic c=2f
-xwire_return5 return5 vss cparasitic c=2f
 
 * element 6
 xforward6 forward6 sel7 forward7 vdd vss nand2
 xturn6 forward6 last6 turned6 vdd vss nand2
 xreturn6 return7 turned6 return6 vdd vss nand2
 xdummy6 turned6 return7 dummy6 vdd vss nand2
-xwire_forward7 forward7 vss cparasitic c=2f
-xwire_return6 return6 vss cparasitic c=2f
 
 * element 7
 xforward7 forward7 sel8 forward8 vdd vss nand2
 xturn7 forward7 last7 turned7 vdd vss nand2
 xreturn7 return8 turned7 return7 vdd vss nand2
 xdummy7 turned7 return8 dummy7 vdd vss nand2
-xwire_forward8 forward8 vss cparasitic c=2f
-xwire_return7 return7 vss cparasitic c=2f
 
 * element 8
 xforward8 forward8 sel9 forward9 vdd vss nand2
 xturn8 forward8 last8 turned8 vdd vss nand2
 xreturn8 return9 turned8 return8 vdd vss nand2
 xdummy8 turned8 return9 dummy8 vdd vss nand2
-xwire_forward9 forward9 vss cparasitic c=2f
-xwire_return8 return8 vss cparasitic c=2f
 
 * element 9
 xforward9 forward9 sel10 forward10 vdd vss nand2
 xturn9 forward9 last9 turned9 vdd vss nand2
 xreturn9 return10 turned9 return9 vdd vss nand2
 xdummy9 turned9 return10 dummy9 vdd vss nand2
-xwire_forward10 forward10 vss cparasitic c=2f
-xwire_return9 return9 vss cparasitic c=2f
 
 * element 10
 xforward10 forward10 sel11 forward11 vdd vss nand2
 xturn10 forward10 last10 turned10 vdd vss nand2
 xreturn10 return11 turned10 return10 vdd vss nand2
 xdummy10 turned10 return11 dummy10 vdd vss nand2
-xwire_forward11 forward11 vss cparasitic c=2f
-xwire_return10 return10 vss cparasitic c=2f
 
 * element 11
 xforward11 forward11 sel12 forward12 vdd vss nand2
 xturn11 forward11 last11 turned11 vdd vss nand2
 xreturn11 return12 turned11 return11 vdd vss nand2
 xdummy11 turned11 return12 dummy11 vdd vss nand2
-xwire_forward12 forward12 vss cparasitic c=2f
-xwire_return11 return11 vss cparasitic c=2f
 
 * element 12
 xforward12 forward12 sel13 forward13 vdd vss nand2
 xturn12 forward12 last12 turned12 vdd vss nand2
 xreturn12 return13 turned12 return12 vdd vss nand2
 xdummy12 turned12 return13 dummy12 vdd vss nand2
-xwire_forward13 forward13 vss cparasitic c=2f
-xwire_return12 return12 vss cparasitic c=2f
 
 * element 13
 xforward13 forward13 sel14 forward14 vdd vss nand2
 xturn13 forward13 last13 turned13 vdd vss nand2
 xreturn13 return14 turned13 return13 vdd vss nand2
 xdummy13 turned13 return14 dummy13 vdd vss nand2
-xwire_forward14 forward14 vss cparasitic c=2f
-xwire_return13 return13 vss cparasitic c=2f
 
 * element 14
 xforward14 forward14 sel15 forward15 vdd vss nand2
 xturn14 forward14 last14 turned14 vdd vss nand2
 xreturn14 return15 turned14 return14 vdd vss nand2
 xdummy14 turned14 return15 dummy14 vdd vss nand2
-xwire_forward15 forward15 vss cparasitic c=2f
-xwire_return14 return14 vss cparasitic c=2f
 
 * element 15, always the end of the line
-* One dummy loads both forward15 and turned15 to keep the last step equal.
-xturn15 forward15 vdd turned15 vdd vss nand2
+* It is drawn like the others, with its sel tied low and the return input
+* from beyond it tied high, so its turn is always enabled and forward16 rests
+* high.
+xlast15 vss last15 vdd vss ring_oscillator_turn
+xforward15 forward15 vss forward16 vdd vss nand2
+xturn15 forward15 last15 turned15 vdd vss nand2
 xreturn15 vdd turned15 return15 vdd vss nand2
-xdummy15 turned15 forward15 dummy15 vdd vss nand2
-xwire_return15 return15 vss cparasitic c=2f
+xdummy15 turned15 vdd dummy15 vdd vss nand2
 
 * fine trim
 * A transmission gate adds a NAND input to a fixed loop node, about a quarter
