@@ -24,6 +24,11 @@ TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 MODEL_TABLES = "doc/model"        # the model's code tables, as a user picks a code
 STEP_CAP = 20e-12
 LOADS = ("lt", "ltb", "ld", "ldb")
+# The non-overlap generator's stop latches hold either state in DC with clk low, so an operating point is told
+# that the generator starts idle, as in the outputs deck.
+PARKED_START = """.option gminsteps=0
+.nodeset v(xdut.xnonoverlap.idle)={vdd} v(run)=0 v(xdut.xnonoverlap.et)=0 v(xdut.xnonoverlap.dgo)=0
++ v(xdut.xnonoverlap.e1)=0 v(xdut.xnonoverlap.e2)=0 v(xdut.xnonoverlap.e3)=0"""
 
 
 def smallest_ratio(gap_code):
@@ -50,30 +55,34 @@ def ramp(start, stop, level):
     return f"pwl(0 0 {start:.4g} 0 {stop:.4g} {level})" if start > 0 else f"pwl(0 0 {stop:.4g} {level})"
 
 
-def circuit(code, ratio, gap_code, vt, vdd, enable=None, delay=10e-12):
+def circuit(code, ratio, gap_code, vt, vdd, enable=None, delay=10e-12, ramped=True):
     """Supplies, the top level with its loads, and its controls: the enable source (a pwl) and the codes from the
-    vdd ramp on, or with enable None the sequencer in Icarus, which its host drives."""
+    vdd ramp on, or with enable None the sequencer in Icarus, which its host drives. With ramped False, the
+    supplies and codes are up from the start and the run starts from an operating point, parked."""
+    def rising(level, rise):
+        return ramp(*rise, level) if ramped else f"{level:.6g}"
+
     if enable is None:
         controls = cosim.logic_lines(vdd, delay) + "\ncbusy busy 0 1f\ncrefused refused 0 1f"
     else:
         levels = codes.ring_levels(code)
         levels |= dict(zip(("div1", "div0"), codes.divide_bits(ratio)))
         levels |= dict(zip(("gap2", "gap1", "gap0"), codes.gap_bits(gap_code)))
-        controls = "\n".join(f"v{node} {node}_src 0 {ramp(*VDD_RISE, level * vdd)}\nr{node} {node}_src {node} 100"
+        controls = "\n".join(f"v{node} {node}_src 0 {rising(level * vdd, VDD_RISE)}\nr{node} {node}_src {node} 100"
                              for node, level in levels.items())
         controls = f"ven en_src 0 {enable}\nren en_src en 100\n{controls}"
     ports = " ".join([*(f"sel{k}" for k in range(1, 16)), "trim1 trim2 trim3 div0 div1 gap0 gap1 gap2"])
     loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l load_{name[1:]} 0.6\nc{name} load_{name[1:]} 0 1p"
                       for name in LOADS)
     return f"""
-vvt vt 0 {ramp(*VT_RISE, vt)}
-vvdd vdd 0 {ramp(*VDD_RISE, vdd)}
+vvt vt 0 {rising(vt, VT_RISE)}
+vvdd vdd 0 {rising(vdd, VDD_RISE)}
 {controls}
 xdut en {ports} t_pin tb_pin d_pin db_pin q16 run vdd vt 0 anaphix
 * the sequencer's clock pin and its tree
 cq16 q16 0 20f
 {loads}
-"""
+{"" if ramped else PARKED_START}"""
 
 
 def enable_expected():

@@ -9,7 +9,8 @@ import numpy as np
 
 from . import chain, codes, model, ngspice, waveform
 
-EN_RISE = chain.EN_RISE
+# The run starts parked from an operating point with vdd up, so the first start is like every later one.
+EN_RISE = 1e-9
 RUNNING = 3              # output periods from each en rise to its fall, before the moment's offset
 MOMENTS = 4              # en falls at 0, 1/4, 1/2 and 3/4 of a period past that
 OFF = 20e-9              # en low time
@@ -41,7 +42,7 @@ def restart_deck(code, ratio, gap_code, fout, vt, vdd, top):
     moments = schedule(fout)
     stop = moments[-1][0] + TAIL / fout
     saved = " ".join(f"v(load_{name[1:]})" for name in LOADS)
-    body = f"""{chain.circuit(code, ratio, gap_code, vt, vdd, enable_source(moments, vdd))}
+    body = f"""{chain.circuit(code, ratio, gap_code, vt, vdd, enable_source(moments, vdd), ramped=False)}
 * the time step as in the chain bench
 .control
 save {saved}

@@ -1,7 +1,7 @@
 * Anaphix ring oscillator alone at codes 0 and 63, loaded by the divider's first stage
 
-* divider_toggle and the gates, from the divider's own netlist
-.include ../spice/divider.spice
+* the divider's toggle stage and the gates
+.include ../spice/divider_toggle.spice
 
 .param start=100p
 .csparam start={start}

@@ -38,6 +38,8 @@ Operating conditions
      - 1 nH in series with 0.6 ohm, then 1 pF to ground
    * - Output frequency
      - 30 to 90 MHz (low range, multi-nanosecond gaps) and 100 to 350 MHz (high range, sub-nanosecond gaps)
+   * - vdd ramp at power-up
+     - 20 ns or longer from 0 V to the supply (at most 66 mV/ns at 1.32 V)
 
 The figures below are simulated at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs passives) and
 fast (ff, 1.32 V, 0 C, bcs passives). A row or plot that sets vt, the temperature or the output frequency says so.
@@ -45,8 +47,10 @@ fast (ff, 1.32 V, 0 C, bcs passives). A row or plot that sets vt, the temperatur
 Using the IP
 ------------
 
-vdd and vt may come up in either order. While en is low, or while vdd is absent, the output stage is parked:
-PhiT and PhiD are held low and PhiTB and PhiDB at vt.
+vdd and vt may come up in either order, and vdd must take 20 ns or more to rise. While vdd rises with en low,
+every coupling capacitor's core node rises with it and lifts its pg node above vt, which only the pg park devices
+hold back, so a faster ramp takes the output devices' oxides past 1.45 V (the design notes give the runs). While en
+is low, or while vdd is absent, the output stage is parked: PhiT and PhiD are held low and PhiTB and PhiDB at vt.
 
 The host resets the sequencer with rst_n, gives two sclk edges, and then shifts in a word with en set, most
 significant bit first, at rising sclk edges with load low. A rising sclk edge with load high takes the word.
