@@ -216,13 +216,13 @@ def report(found):
 
 def setting(fout, corner, smallest, tables=MODEL_TABLES):
     """Ring code and ratio for fout from the model's table of the corner, and the model's output frequency there:
-    the smallest ratio from smallest on whose codes reach fout, and its nearest code. The ring then runs as slowly
-    as it can, which costs the least simulation."""
+    the smallest ratio from smallest on whose codes reach fout, and its slowest code at or above fout, since the
+    rows are judged at fout. The ring then runs as slowly as it can, which costs the least simulation."""
     rows = model.read_table(Path(tables) / f"{corner}.csv")
     for ratio in (ratio for ratio in codes.RATIOS if ratio >= smallest):
         frequencies = {(int(row["code"]), ratio): row["frequency_mhz"] * 1e6 for row in rows if row["ratio"] == ratio}
         if min(frequencies.values()) <= fout <= max(frequencies.values()):
-            code, ratio = model.nearest_setting(fout, frequencies)
+            code, ratio = min((key for key, found in frequencies.items() if found >= fout), key=frequencies.get)
             return code, ratio, frequencies[code, ratio]
     raise model.ModelError(f"no code reaches {fout / 1e6:.4g} MHz at {corner} from /{smallest} on")
 

@@ -53,6 +53,7 @@ class Row:
     unit: str
     stretch: bool
     own: bool
+    samples: int = 0
 
     @property
     def bench(self):
@@ -102,7 +103,7 @@ def _row(table, own, path):
     if "min" not in table and "max" not in table:
         raise DatasheetError(f"{path}: row {name} has neither min nor max")
     return Row(name, table.get("about", name), table["figure"], table.get("min"), table.get("max"),
-               table.get("unit", ""), bool(table.get("stretch", False)), own)
+               table.get("unit", ""), bool(table.get("stretch", False)), own, int(table.get("samples", 0)))
 
 
 def read_config(path, root="."):
@@ -683,6 +684,37 @@ def stage_table(stage_run, stage_config, root, label, explicit):
                      f"Rows of the output stage's own configuration ({label})")
 
 
+def spread(values, worst):
+    """The worst of values (worst is min or max), their mean and their standard deviation."""
+    if len(values) < 2:
+        raise DatasheetError(f"{len(values)} samples are too few for a spread")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return worst(values), mean, sigma
+
+
+def mismatch_table(values, run, corners, label, row="gap"):
+    """Gap and complement skew over the mismatch samples of the gap row, the skew read from each sample's run."""
+    samples = [(value, parse_where(value.where, corners)) for value in values.get(row, [])]
+    samples = [(value, condition) for value, condition in samples if condition.sample is not None]
+    if not samples:
+        raise DatasheetError(f"row {row} has no mismatch samples in the run")
+    skews = []
+    for value, condition in samples:
+        figures = read_figures(Path(run) / "spec" / "outputs" / condition.folder / "post.log", ("skew_max_ps",))
+        if figures["skew_max_ps"] is None:
+            raise DatasheetError(f"{condition.folder}: the skew was not measured")
+        skews.append(figures["skew_max_ps"])
+    condition = samples[0][1]
+    where = describe(Condition(condition.corner, condition.settings, None))
+    lines = []
+    for name, found, pick in (("Gap", [value.value for value, _ in samples], min), ("Complement skew", skews, max)):
+        worst, mean, sigma = spread(found, pick)
+        lines.append([name, f"{worst:.1f} ps", f"{mean:.1f} ps", f"{sigma:.1f} ps"])
+    title = f"Mismatch, {len(samples)} samples at {condition.corner}, {where} ({label})"
+    return list_table(title, ["Figure", "Worst", "Mean", "Sigma"], lines)
+
+
 def group(values):
     found = {}
     for value in values:
@@ -742,6 +774,8 @@ def make(run, label, out, images, config, stage_config, stage_run, model_folder,
     write(out / "own_rows.rst", top + row_table(own, values, sources, corners,
                                                 f"The project's own rows ({label})"))
     write(out / "stage_rows.rst", top + stage)
+    for row in (row for row in rows.values() if row.samples and row.bench == "outputs"):
+        write(out / "mismatch.rst", top + mismatch_table(values, run, corners, label, row.name))
 
     # code tables
     ring = {corner: read_codes(run / "spec" / "frequency" / corner / "codes.csv") for corner in corners}

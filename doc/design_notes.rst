@@ -85,6 +85,21 @@ First PhiT after en is long
    has no PhiD before it, so it starts on its clk edge and lasts the whole clk high time. This is how the
    generator retimes en, and no row depends on it. The first PhiD already has its gap.
 
+Gap code latched in transit
+   Each delay path latches gap0 to gap2 while its phase is active and holds them from the phase's end, a
+   moment that clk sets. The sequencer moves the three bits at a q16 edge and its constraints let them arrive up
+   to 4 ns later, so a phase that ended while they moved latched a code that was never written. At slow,
+   150 MHz and /2, a step from 3 to 4 with gap2 early showed 7 for one period, whose long tap lost a pulse.
+
+   The bits now pass through three latches of the code register, in the window that the ring code uses, so
+   they reach the generator only a few gate delays after q16 falls. q16 falls with a clk falling edge, so the
+   bits settle in the clk low time. In the generator a hold latch follows them while PhiD is active and closes
+   as PhiD ends, PhiT's path copies the hold latch while PhiT is active, and PhiD's path copies PhiT's latch
+   while PhiD is active. Each latch copies from one that is shut, and both gaps of a period use the same code.
+   At /2 the bits must settle within half a clk period of clk falling, which at the fast corner's top (ring code
+   0, a 535 ps ring period) leaves about 250 ps. The gap step bench (``gapstep``) steps the code 3 to 4 to 3 to
+   4 at 150 MHz and /4 with its bits moving 0.2 to 3.9 ns after q16 rises; its figures are in the README.
+
 Output stage
 ------------
 
@@ -138,6 +153,20 @@ A falling en cut a phase
    settle before the pull-ups are parked. Every latch is cleared while the generator is idle, and at power-up
    the idle NOR rises with vdd because its inputs start low, so the generator always comes up idle.
 
+vdd ramp lifts pg at power-up
+   While vdd rises with en low, every coupling capacitor's core node rises with it and pushes its pg node
+   above vt, and only the 8 um pg park PMOS and the drain junctions hold it back. The power-up rows had used a
+   10 ns ramp at slow and fast only. ``signoff sim`` of the powerup bench at the slow process with vdd at
+   1.32 V, 0 C and vt 1.2 V, with the extracted output stage, gave these largest gate-drain voltages of the
+   output devices: 1.430 V with a 10 ns ramp (pg 232 mV above vt), 1.363 V with 20 ns (152 mV) and 1.363 V with
+   40 ns (83 mV). From 20 ns on the largest voltage is no longer the ramp's but the running stage's.
+
+   The datasheet now states 20 ns as the fastest vdd ramp. The powerup bench ramps at that rate, with rows of
+   its own at ss and 1.32 V, and the chain does too, so every bench that ramps vdd stays inside the stated
+   range. A faster ramp would need a stronger pg park, which also loads pg and costs swing, or core nodes that
+   rise slowly while parked, which the core NAND's pull-up cannot do for the true outputs, whose phase holds
+   that pull-up on.
+
 Output stage layout
 -------------------
 
@@ -178,6 +207,71 @@ Merged fingers in the extracted netlist
    and vt 0.7 V the merged netlist read the gap 9 ps longer and the edge 9 ps shorter than Magic's, and a lone
    80 um pull-up with 20 fingers charged 1 pF 1.4 % faster than 20 one-finger devices. The merged form is the one
    that the schematic and the kit's PCells use.
+
+Ring oscillator layout
+----------------------
+
+The ring is drawn by layout/ring_oscillator.py on the kit's PCells, 136.5 x 14.2 um. The sixteen coarse elements
+are one cell instanced at a 7.2 um pitch, each with its forward and return links to the next on Metal3, so every
+link is the same. The fixed loop with the enable NAND sits at the left end of the row and the output tap and
+buffer at the far end. Each trim switch sits beside the loop node that it loads, with its load NAND and inverter
+in a mirrored row beneath. Shorted dummy fingers close both ends of the row. Element 15 is now drawn like the
+others (a forward NAND with its sel tied low and a turn inverter), and the schematic follows it. These failures
+were met while drawing it, each found by the sign-off's DRC or LVS.
+
+Loop inverters shorted input to output
+   Magic grows each Via1 cut when it reads the GDS, which closed the 0.22 um gap between a gate contact's via
+   and the drain strap's via beside it, so LVS saw every lead and lag inverter with its gate on its drain. The
+   gate contacts now sit 0.25 um from the drain vias.
+
+Notches at via pads
+   Pads wider than the 0.16 um jogs and 0.2 um tracks under them left notches of 0.005 to 0.07 um (Metal1 and
+   Metal2 spacing). The jog crossbars and the Metal2 tracks between the NMOS and PMOS rows are now 0.29 um
+   tall, the height of the pads.
+
+Trim row on a floating well
+   The link from the main vdd rail to the trim row was drawn outside the trim row's ntap, so LVS found the nine
+   trim PMOS on a well of their own. The trim ntap now runs to the block's left end, where the link lands.
+
+Trim steps after extraction
+   The three trims add up to 85 % of an element at tt (51, 55 and 65 ps against 199 ps) and 88 % at slow,
+   against the 75 % that they were sized for. The elements come out lighter than the 2 fF estimates, because
+   their shared drain stripes carry less diffusion than the schematic's, while each trim load node carries about
+   5 um of Metal3 down to the trim row. Every code still slows down against the one before (steps of 0.6 to
+   7.3 %), so the sizes stay.
+
+Divider layout
+--------------
+
+The divider is drawn by layout/divider.py in one row, about 99 x 5.4 um. The first toggle stage sits at the left
+edge where clk comes in, then the en inverter, the other three stages, the tap buffers, the select register and
+the mux, with clkout at the right edge. Every NMOS ends on one line and every PMOS starts on another, so each
+column's gate is contacted on one line between them. Nets between gates run on Metal3 and Metal4 tracks that are
+assigned by hand.
+
+Lone drain stripes
+   Via1 landings on the drain stripes of 0.36 to 0.4 um devices left pieces of Metal1 under 0.09 um2 (M1.d).
+   The landings now run 0.45 um along the stripe, away from the gate line, where they first came within
+   0.15 um of the pins' landings (M1.b).
+
+Out nodes coupled to the clocks
+   All four toggle stages' out feedback first ran on the Metal4 track beside tap2 and clk, 1.3 to 1.6 fF of
+   coupling onto nodes that float while their clock is low. They now run on the bottom track with no switching
+   neighbour (0.3 to 0.75 fF), and the longest delay at fast went from 880 to 802 ps.
+
+Edges counted against the wrong clock edge
+   At fast and 2.07 GHz, q8 arrives about one clk period and clkout at /16 almost two periods after the clk
+   edge that causes it, so counting each edge against the last clk rise read 71 errors on a working divider.
+   The divider bench traces each edge stage by stage, from a toggle stage's clock or a buffer's input, and
+   checks clkout against the tap that the setting in force selects. A synthetic q2 with one edge left out then
+   read an error, as it must.
+
+The divider bench (``signoff run signoff/divider.toml``) drives clk 10 % above the model's code 0 frequency at
+each corner, sets /16 while en is low and /2, /4 and /8 through the select register while running, and counts
+every tap and clkout against its ratio. Extracted, the first stage's clk wire is 2.2 fF and tap2 19.4 fF (it
+crosses the row to the mux). At fast the extracted divider's longest delay is 802 ps against 551 ps on the
+schematic, mostly in the long tap tracks to the mux. At the /16 to /2 switch the select settles 283 ps after
+tap2 falls, within the 483 ps clk period.
 
 Benches
 -------

@@ -4,8 +4,8 @@ Design review
 The plan went through a design review before any design work. Its findings (R1 to R13) come from concrete
 cases worked through the plan: headroom, range and start-up at the worst corner, the logic's sequences and the CPU
 time of the longest run. A second reading of the plan against the specification added the cases S1 to S4, and a
-review of the first transistor-level cut added R14 to R18. The
-table keeps each finding, how the design answers it and what covers it. A run named here is part of
+review of the first transistor-level cut added R14 to R18, and a review of the drawn output stage, the model and
+the sequencer added R19 to R23. The table keeps each finding, how the design answers it and what covers it. A run named here is part of
 ``signoff run signoff/anaphix.toml`` unless it says otherwise, and a case left for a later milestone stands on the
 list of open items (``signoff/pending``) until then.
 
@@ -184,3 +184,47 @@ list of open items (``signoff/pending``) until then.
      - None. The first PhiT is not preceded by a PhiD, so it starts at its clk edge rather than a gap later and
        lasts the whole clk high time. This follows from retiming en to clk inside the generator.
      - Explained in the design notes, with the figures of a chain run.
+   * - R19
+     - The non-overlap generator's delay paths latch the gap code at each phase's end, while the sequencer
+       moves its three bits at a q16 edge and they may arrive up to 4 ns later. At slow, 150 MHz and /2 a step
+       from 3 to 4, with gap2 rising 300 ps before the other two bits fell, lost a PhiT or PhiD pulse at a quarter
+       of the moments tried.
+     - serious
+     - The gap bits pass through latches of the code register, in the same window as the ring code, so they
+       move only a few gate delays after q16 falls, half a q16 period after the sequencer moved them. In the
+       generator a hold latch follows them while PhiD is active, PhiT's path copies the hold latch while PhiT is
+       active and PhiD's path copies PhiT's, so no latch closes on moving bits and both gaps of a period use one
+       code.
+     - ``gapstep`` at every corner (rows gap_step_pulses and gap_step_overlap): the divider, the code register,
+       the generator and the output stage at 150 MHz and /4, the gap code stepped 3 to 4 to 3 to 4 with its bits
+       moving 0.2 to 3.9 ns after q16 rises, judged on pulses per phase in every clk period and overlap. The
+       changes sweep with the routed sequencer's output delays (``make changes``, outside CI, design notes).
+   * - R20
+     - With a 1 ns vdd ramp the core nodes rise with vdd and lift pg, so the output devices see 1.66 to 1.86 V
+       from gate to drain. The 10 ns ramp of the power-up rows leaves 20 mV of margin at ss, 1.32 V and 0 C,
+       which no row ran.
+     - serious
+     - The datasheet states the fastest vdd ramp, 20 ns from 0 V to the supply, and every bench that ramps vdd
+       (power-up, chain) does so at that rate. The restart bench starts from an operating point, parked.
+     - Rows powerup_overlap, powerup_gate_source and powerup_gate_drain at slow and fast, and their
+       high_supply twins at ss and 1.32 V, at vt 0.7 and 1.2 V, 0 and 85 C (``powerup``), with the 20 ns ramp.
+       The runs at 10, 20 and 40 ns are in the design notes.
+   * - R21
+     - The design notes' mismatch table predated the direct coupling of the phase NANDs and disagreed with the
+       README and the datasheet.
+     - minor
+     - The table is generated with the datasheet from the sign-off run that it names (``make datasheet``).
+     - doc/datasheet/mismatch.rst, included in the design notes.
+   * - R22
+     - The power row was measured at 342 MHz, the code nearest 350 MHz in the model's table.
+     - minor
+     - The chain takes the slowest code at or above the row's frequency.
+     - ``chain`` (rows power, function); tests/test_chain.py.
+   * - R23
+     - busy fell at the acknowledge, while the q16 domain still walked the ring code and moved divide and gap,
+       so a host could load its next word mid-walk.
+     - minor
+     - The q16 domain acknowledges a word two q16 edges after its last step, so busy stays high until every
+       block runs at the word's codes. The datasheet and the sequencer's document say so.
+     - ``logic`` (row logic_bench), case next_word_at_busy_low: each word loaded as busy falls, the previous
+       word's codes checked at that moment, busy high for exactly N + 5 q16 edges; tests/test_cosim.py.

@@ -27,15 +27,16 @@ def write_table(folder, corner="tt", mhz=lambda code, ratio: 1150 / 1.025 ** cod
 
 
 def nearest(fout, smallest):
-    """The smallest ratio that reaches fout, and its nearest code."""
+    """The smallest ratio that reaches fout, and its slowest code at or above fout."""
     for ratio in (ratio for ratio in (2, 4, 8, 16) if ratio >= smallest):
         options = {code: 1150e6 / 1.025 ** code / ratio for code in range(64)}
         if min(options.values()) <= fout <= max(options.values()):
-            return min(options, key=lambda code: abs(math.log(options[code] / fout))), ratio
+            return max(code for code in options if options[code] >= fout), ratio
 
 
-@pytest.mark.parametrize("fout, code, ratio", [(30e6, 35, 16), (60e6, 35, 8), (100e6, 43, 4), (350e6, 20, 2)])
-def test_setting_is_the_nearest_in_the_table(tmp_path, fout, code, ratio):
+# At 100 MHz code 43 (99.5 MHz) is nearer on a log scale, but below the target, so code 42 (102 MHz) is taken.
+@pytest.mark.parametrize("fout, code, ratio", [(30e6, 35, 16), (60e6, 35, 8), (100e6, 42, 4), (350e6, 20, 2)])
+def test_setting_is_the_nearest_at_or_above_in_the_table(tmp_path, fout, code, ratio):
     write_table(tmp_path)
     found = chain.setting(fout, "tt", 2, tmp_path)
     assert found[:2] == (code, ratio) == nearest(fout, 2)

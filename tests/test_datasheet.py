@@ -374,3 +374,39 @@ def test_command_needs_a_choice_about_the_model(tmp_path):
         datasheet.main(["--run", str(tmp_path), "--label", LABEL])
     assert datasheet.main(["--run", str(tmp_path / "none"), "--label", LABEL, "--no-model",
                            "--out", str(tmp_path / "out")]) == 1
+
+
+# mismatch samples
+
+def test_spread_picks_the_worst_either_way():
+    assert datasheet.spread([3.0, 1.0, 2.0], min) == pytest.approx((1.0, 2.0, 1.0))
+    assert datasheet.spread([1.0, 3.0, 2.0], max) == pytest.approx((3.0, 2.0, 1.0))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.spread([1.0], min)
+
+
+def write_samples(run, skews):
+    values = []
+    for sample, (gap, skew) in enumerate(skews, 1):
+        where = f"slow fout=350000000.0 gap_code=0 temp=0 vt=0.7 sample {sample}"
+        values.append(datasheet.Value("gap", where, gap, "ps", "schematic", sample + 1))
+        folder = run / "spec" / "outputs" / f"slow_fout_350000000.0_gap_code_0_temp_0_vt_0.7_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"gap_min_ps = {gap}\nskew_max_ps = {skew}\n")
+    return {"gap": values}
+
+
+def test_mismatch_table_takes_the_shortest_gap_and_the_largest_skew(tmp_path):
+    values = write_samples(tmp_path, [(250.0, 12.0), (230.0, 16.0), (270.0, 8.0)])
+    text = datasheet.mismatch_table(values, tmp_path, ["tt", "slow"], LABEL)
+    assert "3 samples at slow, 350 MHz, gap code 0, 0 C, vt 0.7 V" in text
+    assert "   * - Gap\n     - 230.0 ps\n     - 250.0 ps\n     - 20.0 ps" in text
+    assert "   * - Complement skew\n     - 16.0 ps\n     - 12.0 ps\n     - 4.0 ps" in text
+
+
+def test_mismatch_table_without_samples_or_a_skew_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mismatch_table({"gap": []}, tmp_path, ["slow"], LABEL)
+    values = write_samples(tmp_path, [(250.0, 12.0), (230.0, "none")])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mismatch_table(values, tmp_path, ["slow"], LABEL)
