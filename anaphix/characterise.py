@@ -42,23 +42,27 @@ def gap_schedule(scale):
     """Clock and gap code waveforms that measure gap codes 0 to 5 once each, alternating between the two delay
     paths, and the moments of the gaps. scale is the corner's code 0 ring period over the typical one.
 
-    The first two clk cycles start the generator (PhiT starts on the second rising edge). Each later half period
-    is one and a half times the code's nominal gap plus 0.6 ns, both scaled. The code for the next gap changes
-    halfway through the phase that ends at it, because a path takes the code only while its own phase is active."""
+    The first clk cycle starts the generator, and PhiT starts on the second rising edge. Each code then has a clk
+    period of its own, both halves one and a half times its nominal gap plus 0.6 ns, scaled, because the two gaps
+    of a period use the same code. Even codes are measured as PhiT ends and odd ones as PhiD ends. The next code
+    changes halfway through the PhiD of the period before, because the generator takes a new code only at the
+    end of a PhiD."""
     if not (math.isfinite(scale) and scale > 0):
         raise ValueError(f"the schedule's scale is {scale}")
     first_rise = EN_AT + 0.5e-9 * scale
-    edges = [first_rise, first_rise + 1.25e-9 * scale, first_rise + 2.5e-9 * scale, first_rise + 3.5e-9 * scale]
+    edges = [first_rise, first_rise + 1.25e-9 * scale, first_rise + 2.5e-9 * scale]
     halves = [1.5 * tap * scale + 0.6e-9 * scale for tap in NOMINAL_TAPS]
     gaps, changes = [], [(0.0, 0)]
     for code, half in zip(model.TAP_GAPS, halves):
-        moment = edges[-1]
-        falling, rising = ("pt", "pd") if code % 2 == 0 else ("pd", "pt")
-        gaps.append(Gap(code, moment, half, falling, rising))
+        fall = edges[-1] + half
+        if code % 2 == 0:
+            gaps.append(Gap(code, fall, half, "pt", "pd"))
+        else:
+            gaps.append(Gap(code, fall + half, half, "pd", "pt"))
         if code + 1 in model.TAP_GAPS:
-            changes.append((moment + (NOMINAL_TAPS[code] * scale + half) / 2, code + 1))
-        edges.append(moment + half)
-    stop = edges.pop()
+            changes.append((fall + (NOMINAL_TAPS[code] * scale + half) / 2, code + 1))
+        edges += [fall, fall + half]
+    stop = gaps[-1].moment + gaps[-1].window
     clk = tuple((moment, 1 - index % 2) for index, moment in enumerate(edges))
     return Schedule(clk, tuple(changes), tuple(gaps), stop)
 

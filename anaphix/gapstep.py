@@ -2,7 +2,6 @@
 sequencer's output window after q16 rises, with the divider, the code register, the non-overlap generator and the
 output stage."""
 
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -46,17 +45,12 @@ class SetupError(Exception):
     """The run does not show what the bench means to test."""
 
 
-def delay_estimate(vdd):
-    """Delay from a rising edge of the ring's stand-in to q16 rising, scaled from typical (0.78 ns in this bench)
-    like a gate delay."""
-    return 0.78e-9 * math.exp(-3.1 * (vdd - 1.2))
-
-
-def schedule(vdd, steps=STEPS, ring_period=1 / (RATIO * FOUT)):
-    """Moments of en and of every bit change (bit, time, level), from the ring's stand-in. en rises a quarter of a
-    ring period after a rising edge, so the divider leaves reset before the next one and q16 first rises there."""
+def schedule(delay, steps=STEPS, ring_period=1 / (RATIO * FOUT)):
+    """Moments of en and of every bit change (bit, time, level), from the ring's stand-in and the divider's delay
+    from its edge to q16 rising. en rises a quarter of a ring period after a rising edge, so the divider leaves
+    reset before the next one and q16 first rises there."""
     enable = RING_START + ring_period / 4
-    first_q16 = RING_START + ring_period + delay_estimate(vdd)
+    first_q16 = RING_START + ring_period + delay
     q16_period = 16 * ring_period
     changes, code = [], START_CODE
     for step in steps:
@@ -72,10 +66,10 @@ def _bits(code):
     return tuple(reversed(codes.gap_bits(code)))
 
 
-def stop_time(vdd, steps=STEPS, ring_period=1 / (RATIO * FOUT)):
+def stop_time(delay, steps=STEPS, ring_period=1 / (RATIO * FOUT)):
     """The end of the run: the last step is taken when q16 falls, reaches PhiD's path a clk period later, and
     TAIL_PERIODS follow."""
-    _, changes = schedule(vdd, steps, ring_period)
+    _, changes = schedule(delay, steps, ring_period)
     last_edge = max(moment for _, moment, _ in changes) - WINDOW
     return last_edge + 8 * ring_period + (1 + TAIL_PERIODS) * RATIO * ring_period
 
@@ -94,10 +88,45 @@ def bit_source(bit, changes, vdd, edge=30e-12):
     return pwl(points)
 
 
-def deck(vdd, vt):
+def stand_in(vdd, ring_period):
+    """The ring's stand-in: a source through two inverters, the second as the ring's output buffer, and en."""
+    enable = RING_START + ring_period / 4
+    return f"""vring ring_src 0 pulse(0 {vdd} {RING_START:.4g} 30p 30p {ring_period / 2 - 30e-12:.6g} {ring_period:.6g})
+xring1 ring_src ringb vdd 0 inv wn=0.72u wp=1.12u
+xring2 ringb ring vdd 0 inv wn=1.44u wp=2.24u
+venable en_src 0 pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {vdd})
+renable en_src en 100"""
+
+
+def delay_deck(vdd):
+    """The divider alone behind the stand-in, up to its first q16 rising edge. run is en, as the non-overlap
+    generator makes it within a few gate delays."""
     ring_period = 1 / (RATIO * FOUT)
-    enable, changes = schedule(vdd)
-    stop = stop_time(vdd)
+    div1, div0 = codes.divide_bits(RATIO)
+    body = f"""
+vvdd vdd 0 {vdd}
+{stand_in(vdd, ring_period)}
+vdiv0 div0 0 {div0 * vdd}
+vdiv1 div1 0 {div1 * vdd}
+xdivider ring en div0 div1 q2 q4 q8 q16 clk vdd 0 divider
+cq16 q16 0 20f
+cclk clk 0 10f
+.control
+save v(q16) v(ring_src)
+tran {STEP_CAP:.3g} {RING_START + 3 * ring_period:.6g}
+meas tran edge when v(ring_src)={vdd / 2:.4g} rise=2
+meas tran rose when v(q16)={vdd / 2:.4g} rise=1
+let delay = rose - edge
+print delay
+.endc
+"""
+    return ngspice.deck("divider delay to q16", body)
+
+
+def deck(vdd, vt, delay):
+    ring_period = 1 / (RATIO * FOUT)
+    _, changes = schedule(delay)
+    stop = stop_time(delay)
     div1, div0 = codes.divide_bits(RATIO)
     loads = "\n".join(f"l{name} {name[1:]}_pin {name}_l 1n\nr{name} {name}_l {name} 0.6\nc{name} {name} 0 1p"
                       for name in LOADS)
@@ -111,12 +140,7 @@ def deck(vdd, vt):
     body = f"""
 vvdd vdd 0 {vdd}
 vvt vt 0 {vt}
-* the ring's stand-in: a source through two inverters, the second as the ring's output buffer
-vring ring_src 0 pulse(0 {vdd} {RING_START:.4g} 30p 30p {ring_period / 2 - 30e-12:.6g} {ring_period:.6g})
-xring1 ring_src ringb vdd 0 inv wn=0.72u wp=1.12u
-xring2 ringb ring vdd 0 inv wn=1.44u wp=2.24u
-venable en_src 0 pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {vdd})
-renable en_src en 100
+{stand_in(vdd, ring_period)}
 vdiv0 div0_src 0 {div0 * vdd}
 rdiv0 div0_src div0 100
 vdiv1 div1_src 0 {div1 * vdd}
@@ -190,8 +214,12 @@ def measure(columns, vt, vdd, changes):
 def main():
     vdd, vt = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VT"])
     _, _, folder = ngspice.signoff_files()
-    ngspice.run(deck(vdd, vt), "gapstep")
-    _, changes = schedule(vdd)
+    # The bits must move inside the sequencer's window after q16 rises, so the divider's delay to q16 is taken from
+    # a short run of its own first.
+    delay = ngspice.values(ngspice.run(delay_deck(vdd), "delay"), ["delay"])["delay"]
+    print(f"q16_delay_ns = {delay * 1e9:.4g}")
+    ngspice.run(deck(vdd, vt, delay), "gapstep")
+    _, changes = schedule(delay)
     found, moments = measure(waveform.read(folder / "gapstep.txt", ("time", *SAVED)), vt, vdd, changes)
     for bit, delay in moments:
         print(f"gap{bit} moved {delay * 1e9:.2f} ns after q16 rose")

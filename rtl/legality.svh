@@ -2,8 +2,8 @@
 // Smallest legal ring code for each divide ratio and gap code: the gap stays within a quarter of the output
 // period at every corner from that code on. 64 means that no ring code is legal.
 localparam logic [223:0] MIN_CODE = {
-    7'd0, 7'd0, 7'd3, 7'd10, 7'd21, 7'd34, 7'd64, 7'd64,  // /2, gap codes 0 to 7
-    7'd0, 7'd0, 7'd0, 7'd0, 7'd4, 7'd11, 7'd64, 7'd64,  // /4, gap codes 0 to 7
+    7'd0, 7'd0, 7'd0, 7'd0, 7'd12, 7'd12, 7'd64, 7'd64,  // /2, gap codes 0 to 7
+    7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd64, 7'd64,  // /4, gap codes 0 to 7
     7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd64,  // /8, gap codes 0 to 7
     7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0  // /16, gap codes 0 to 7
 };

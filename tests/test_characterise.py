@@ -17,17 +17,25 @@ def test_schedule_alternates_the_paths_and_fits_each_gap():
     assert [gap.rising for gap in schedule.gaps] == ["pd", "pt"] * 3
     for gap, nominal in zip(schedule.gaps, characterise.NOMINAL_TAPS):
         assert gap.window >= 1.5 * nominal + 0.5e-9
-    moments = [gap.moment for gap in schedule.gaps]
-    assert np.allclose(np.diff(moments), [gap.window for gap in schedule.gaps[:-1]])
-    assert schedule.stop == pytest.approx(moments[-1] + schedule.gaps[-1].window)
+    # each code has a clk period of its own, so an even code's gap comes a half period into it, an odd one's at its end
+    for before, after in zip(schedule.gaps, schedule.gaps[1:]):
+        assert after.moment - before.moment == pytest.approx(
+            before.window + 2 * after.window if before.code % 2 == 0 else after.window)
+    assert schedule.stop == pytest.approx(schedule.gaps[-1].moment + schedule.gaps[-1].window)
 
 
-def test_schedule_changes_the_code_inside_the_phase_before_its_gap():
+def falling_edge(gap):
+    """The clk falling edge inside the period of gap's code."""
+    return gap.moment if gap.code % 2 == 0 else gap.moment - gap.window
+
+
+def test_schedule_changes_the_code_inside_the_phid_before_its_period():
     schedule = characterise.gap_schedule(1.0)
     assert schedule.changes[0] == (0.0, 0)
     for (moment, code), before in zip(schedule.changes[1:], schedule.gaps):
         assert code == before.code + 1
-        assert before.moment + characterise.NOMINAL_TAPS[before.code] < moment < before.moment + before.window
+        fall = falling_edge(before)
+        assert fall + characterise.NOMINAL_TAPS[before.code] < moment < fall + before.window
 
 
 def test_schedule_clock_ends_each_phase_at_its_gap():
@@ -70,12 +78,15 @@ def test_gap_inputs_carry_the_scheduled_codes(monkeypatch):
 
 
 def phases(schedule, taps, shift_fall=0.0, shift_rise=0.0):
-    """pt and pd toggle moments: PhiT starts after the second clk rise, and each phase ends at its gap's moment and
-    starts the other one tap later. The shifts move every fall and rise."""
+    """pt and pd toggle moments: PhiT starts after the second clk rise, and in each code's clk period PhiT ends at
+    the falling edge and PhiD at the next rising one, each starting the other phase that code's tap later. The
+    shifts move every fall and rise."""
     toggles = {"pt": [schedule.clk[2][0] + 0.1e-9 + shift_rise], "pd": []}
     for gap in schedule.gaps:
-        toggles[gap.falling].append(gap.moment + shift_fall)
-        toggles[gap.rising].append(gap.moment + taps[gap.code] + shift_rise)
+        fall = falling_edge(gap)
+        for ending, starting, moment in (("pt", "pd", fall), ("pd", "pt", fall + gap.window)):
+            toggles[ending].append(moment + shift_fall)
+            toggles[starting].append(moment + taps[gap.code] + shift_rise)
     return toggles
 
 

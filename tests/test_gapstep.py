@@ -47,7 +47,7 @@ def test_too_few_clk_edges_fail():
 
 
 def test_schedule_moves_each_changing_bit_once_per_step():
-    enable, changes = gapstep.schedule(VDD)
+    enable, changes = gapstep.schedule(0.8 * NS)
     first = gapstep.STEPS[0]
     assert enable < gapstep.RING_START + 1 / (gapstep.RATIO * gapstep.FOUT)
     # 3 to 4 to 3 to 4 changes all three bits at every step
