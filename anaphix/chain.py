@@ -11,7 +11,8 @@ from . import codes, cosim, frequency, model, ngspice, waveform
 
 VT_RISE = (0.0, 1e-9)            # vt comes up first
 VDD_RISE = (1.5e-9, 21.5e-9)     # then vdd, with en low: parked, at the fastest ramp that the datasheet allows
-RESET_RELEASE = 22e-9            # the host holds the sequencer in reset until vdd is up
+RESET_RELEASE = 3e-9
+FIRST_LOAD = 22e-9               # the host shifts its first word in while vdd rises and loads it once vdd is up
 EN_RISE = 23e-9                  # en through a source, where the sequencer is not in the run
 CYCLES = 5
 CHECKED = 2                      # last cycles that the error count judges
@@ -86,9 +87,8 @@ cq16 q16 0 20f
 
 
 def enable_expected():
-    """When the host's first word raises en: reset released, twelve bits and load shifted, then the edges after
-    load."""
-    return RESET_RELEASE + (cosim.EDGES_BEFORE_WORD + 13 + cosim.EDGES_AFTER_LOAD) * cosim.SHIFT_PERIOD
+    """When the host's first word raises en: the edges after its load edge."""
+    return FIRST_LOAD + cosim.EDGES_AFTER_LOAD * cosim.PORT_PERIOD
 
 
 def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
@@ -238,7 +238,7 @@ def main():
     print(f"ring_code = {code}\nratio = {ratio}\ngap_code = {gap_code}\nmodel_mhz = {expected / 1e6:.6g}")
 
     _, _, folder = ngspice.signoff_files()
-    cosim.compile_host([cosim.Word(1, code, ratio, gap_code)], folder, RESET_RELEASE)
+    cosim.compile_host([cosim.Word(1, code, ratio, gap_code)], folder, RESET_RELEASE, FIRST_LOAD)
     ngspice.run(chain_deck(code, ratio, gap_code, fout, vt, vdd, top), "chain")
     report(measure(waveform.read(folder / "chain.txt"), vt, vdd, fout))
     return 0

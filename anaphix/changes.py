@@ -133,7 +133,7 @@ def main():
     stop = chain.enable_expected() + RUN_Q16 * q16_period
 
     _, _, folder = ngspice.signoff_files()
-    cosim.compile_host(words(q16_period), folder, chain.RESET_RELEASE)
+    cosim.compile_host(words(q16_period), folder, chain.RESET_RELEASE, chain.FIRST_LOAD)
     delay = SEQUENCER_DELAY[os.environ["SIGNOFF_CORNER"]]
     print(f"sequencer_delay_ns = {delay * 1e9:.4g}")
     ngspice.run(changes_deck(stop, vt, vdd, top, delay), "changes")

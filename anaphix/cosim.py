@@ -10,9 +10,10 @@ from . import codes, ngspice
 RTL = ("rtl/sequencer.sv",)
 INCLUDE = "rtl"
 # The logic has no delays, so while a word is shifted in only the order of the edges counts. While the host waits
-# for busy it ticks at the port's rated 50 MHz, because every event inside Icarus is a moment that ngspice must
-# not step back across.
-SHIFT_PERIOD = 0.25e-9
+# for busy it ticks at the port's rated 50 MHz. Every event inside Icarus is a moment that ngspice must not step
+# back across, and a step is most often rejected while the analog side switches, so the host keeps its events few
+# and away from the edges that its own words cause.
+PORT_PERIOD = 1e-9
 WAIT_PERIOD = 20e-9
 EDGES_BEFORE_WORD = 2    # sclk edges that release the port domain from reset
 EDGES_AFTER_LOAD = 1     # sclk edges from load to en
@@ -37,12 +38,18 @@ class Word:
         return self.enable << 11 | self.code << 5 | div1 << 4 | div0 << 3 | self.gap_code
 
 
-def host(words, reset_release):
+def host(words, reset_release, first_load=None):
     """A Verilog module with the sequencer and a host that releases its reset at reset_release (seconds) and loads
-    words through the port. Its ports are scalars, in the order that the d_cosim instance lists its vectors, and
-    the codes leave it inverted for the drivers."""
-    half, waiting = SHIFT_PERIOD / 2 * 1e9, WAIT_PERIOD / 2 * 1e9
+    words through the port, the first one's load edge at first_load where given. Its ports are scalars, in the
+    order that the d_cosim instance lists its vectors, and the codes leave it inverted for the drivers."""
+    half, waiting = PORT_PERIOD / 2 * 1e9, WAIT_PERIOD / 2 * 1e9
     sends = []
+    if first_load is not None:
+        # the first word is shifted in while nothing else moves, and only its load edge is timed
+        start = first_load - reset_release - (EDGES_BEFORE_WORD + 12.5) * PORT_PERIOD
+        if start < 0:
+            raise ValueError(f"the first load at {first_load * 1e9:g} ns comes too soon after reset")
+        sends.append(f"        #{start * 1e9:.4f};")
     for word in words:
         sends.append("        while (busy) wait_tick;")
         if word.q16_edges:
@@ -123,12 +130,12 @@ def _bits():
         yield f"gap{k}", "gap", k
 
 
-def compile_host(words, folder, reset_release, root=Path.cwd()):
+def compile_host(words, folder, reset_release, first_load=None, root=Path.cwd()):
     """Compile the sequencer and its host into folder/chain_logic.vvp; a compile error raises SimulationError."""
     if shutil.which("iverilog") is None:
         raise ngspice.SimulationError("iverilog is not installed")
     source = folder / "chain_logic.v"
-    source.write_text(host(words, reset_release))
+    source.write_text(host(words, reset_release, first_load))
     rtl = [str(root / path) for path in RTL]
     done = subprocess.run(["iverilog", "-g2012", "-I", str(root / INCLUDE), "-o", "chain_logic.vvp", source.name, *rtl],
                           cwd=folder, capture_output=True, text=True)

@@ -104,3 +104,11 @@ def test_host_loads_each_word_when_the_sequencer_is_free():
     assert "#21.9500 rst_n = 1'b1;" in text
     assert text.count("send(12'h") == 3
     assert "send(12'h" + format(changes.words(40 * NS)[1].bits(), "03x") in text
+
+
+def test_host_times_the_first_load_edge():
+    # reset at 3 ns, two edges and twelve bits at 1 ns, so the shift starts 4.5 ns later for a load edge at 22 ns
+    text = cosim.host(changes.words(40 * NS), 3 * NS, 22 * NS)
+    assert text.index("#4.5000;") < text.index("send(12'h")
+    with pytest.raises(ValueError):
+        cosim.host(changes.words(40 * NS), 3 * NS, 10 * NS)

@@ -108,10 +108,15 @@ def test_a_garbled_waveform_fails():
         divider.measure(waveform.read(CASES / "divider_garbled.txt"), VDD)
 
 
-def test_ring_top_from_the_model_tables():
-    assert divider.ring_top_mhz("fast") == pytest.approx(2 * 940.3304)
+def test_ring_top_from_the_model_tables(tmp_path):
+    columns = ["code", "ratio", "frequency_mhz", *(f"gap{gap}_ps" for gap in range(8)), "jitter_ps"]
+    lines = ["# generated for a test", ",".join(columns)]
+    lines += [",".join(str(value) for value in [code, ratio, 1900 / (1 + code / 10) / ratio, *[100.0] * 8, 0.3])
+              for code in reversed(range(64)) for ratio in (16, 4, 8, 2)]
+    (tmp_path / "fast.csv").write_text("\n".join(lines) + "\n")
+    assert divider.ring_top_mhz("fast", tmp_path) == pytest.approx(1900)
     with pytest.raises(model.ModelError):
-        divider.ring_top_mhz("nokit")
+        divider.ring_top_mhz("nokit", tmp_path)
 
 
 def test_bench_outside_signoff_fails():
