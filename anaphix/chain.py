@@ -25,11 +25,16 @@ TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 MODEL_TABLES = "doc/model"        # the model's code tables, as a user picks a code
 STEP_CAP = 20e-12
 LOADS = ("lt", "ltb", "ld", "ldb")
-# The non-overlap generator's stop latches hold either state in DC with clk low, so an operating point is told
-# that the generator starts idle, as in the outputs deck.
-PARKED_START = """.option gminsteps=0
-.nodeset v(xdut.xnonoverlap.idle)={vdd} v(run)=0 v(xdut.xnonoverlap.et)=0 v(xdut.xnonoverlap.dgo)=0
-+ v(xdut.xnonoverlap.e1)=0 v(xdut.xnonoverlap.e2)=0 v(xdut.xnonoverlap.e3)=0"""
+
+
+def idle_nodesets(generator, gap_code):
+    """Operating point hints for the non-overlap generator instance generator (xnov, say), idle at gap_code. Its
+    stop latches hold either state in DC with clk low, and its gap code's hand-over latches are transparent while
+    idle, so they are told the code."""
+    bits = dict(zip((2, 1, 0), codes.gap_bits(gap_code)))
+    held = " ".join(f"v({generator}.{name}{bit})={{{bits[bit]}*vdd}}" for name in ("held", "tsel", "dsel") for bit in range(3))
+    stopped = " ".join(f"v({generator}.{name})=0" for name in ("et", "dgo", "e1", "e2", "e3"))
+    return f".nodeset v({generator}.idle)={{vdd}} v(run)=0 {stopped}\n.nodeset {held}"
 
 
 def smallest_ratio(gap_code):
@@ -83,7 +88,7 @@ xdut en {ports} t_pin tb_pin d_pin db_pin q16 run vdd vt 0 anaphix
 * the sequencer's clock pin and its tree
 cq16 q16 0 20f
 {loads}
-{"" if ramped else PARKED_START}"""
+{"" if ramped else ".option gminsteps=0" + chr(10) + idle_nodesets("xdut.xnonoverlap", gap_code)}"""
 
 
 def enable_expected():

@@ -10,9 +10,10 @@ from . import characterise, codes, model, ngspice, waveform
 
 START = 100e-12          # en rises here
 FIRST_STEP = 5e-12       # largest time step at code 0, before its period is known
-# At the other codes the largest time step is the code 0 period over STEPS_PER_PERIOD. Against 2 ps, that reads
-# every period about 0.15 % long at code 0 and 0.08 % at code 63, at every corner.
-STEPS_PER_PERIOD = 110
+# At the other codes the largest time step is the code 0 period over STEPS_PER_PERIOD. Against 2 ps, 110 steps read
+# every period about 0.15 % long at code 0 and 0.08 % at code 63, at every corner. 70 steps read code 63 a further
+# 0.18 % long at typical, and code 0 the same, in a third fewer time points.
+STEPS_PER_PERIOD = 70
 FIRST_GUESS = 1.0e-9     # code 0 period guess, before anything is measured
 SPAN_GUESS = 6.5         # code 63 period over code 0 period, before code 63 is measured
 LEAD = 0.3e-9            # from en to the first falling edge of ring, with room

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, ngspice, waveform
+from . import chain, codes, ngspice, waveform
 
 FOUT = 150e6
 RATIO = 4
@@ -156,8 +156,7 @@ xout pt pd release pgfree park keepoff t_pin tb_pin d_pin db_pin vdd vt 0 output
 cq16 q16 0 20f
 {loads}
 .option method=gear gminsteps=0
-* the generator's stop latches hold either state in DC with clk low, so the operating point starts idle
-.nodeset v(xnov.idle)={vdd} v(run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
+{chain.idle_nodesets("xnov", START_CODE)}
 .control
 save {saved}
 tran {STEP_CAP:.3g} {stop:.6g} 0 {STEP_CAP:.3g}

@@ -2,6 +2,9 @@
 .param vt=1.2 fout=350e6 gap_code=0 ratio=2
 
 .param period={1/fout}
+.param bit0={floor(gap_code) - 2*floor(gap_code/2)}
+.param bit1={floor(gap_code/2) - 2*floor(gap_code/4)}
+.param bit2={floor(gap_code/4) - 2*floor(gap_code/8)}
 * q2 runs at ratio/2 times the output frequency, as the divider gives it
 .param q2period={2*period/ratio}
 .param enable=1n
@@ -32,11 +35,11 @@ rclock clocksource clk 100
 vq2 q2source 0 pulse(0 {vdd} {firstclk - ripple} 50p 50p {q2period/2-50p} {q2period})
 rq2 q2source q2 100
 
-vgap0 gap0source 0 {vdd*(floor(gap_code) - 2*floor(gap_code/2))}
+vgap0 gap0source 0 {vdd*bit0}
 rgap0 gap0source gap0 100
-vgap1 gap1source 0 {vdd*(floor(gap_code/2) - 2*floor(gap_code/4))}
+vgap1 gap1source 0 {vdd*bit1}
 rgap1 gap1source gap1 100
-vgap2 gap2source 0 {vdd*(floor(gap_code/4) - 2*floor(gap_code/8))}
+vgap2 gap2source 0 {vdd*bit2}
 rgap2 gap2source gap2 100
 
 xnov clk q2 en gap0 gap1 gap2 pt pd run vdd 0 nonoverlap
@@ -60,7 +63,12 @@ cphidb ldb 0 1p
 .option method=gear gminsteps=0
 * The generator's stop latches hold either state in DC with clk low, so the operating point is told that it
 * starts idle. With the idle node alone source stepping still failed at fast, vt 0.7 V and gap code 4.
-.nodeset v(xnov.idle)={vdd} v(xnov.run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
+.nodeset v(xnov.idle)={vdd} v(run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
+* The gap code's hand-over latches are transparent while idle, and one mismatch sample at slow and 0 C
+* failed its operating point until they were told the code too.
+.nodeset v(xnov.held0)={vdd*bit0} v(xnov.held1)={vdd*bit1} v(xnov.held2)={vdd*bit2}
++ v(xnov.tsel0)={vdd*bit0} v(xnov.tsel1)={vdd*bit1} v(xnov.tsel2)={vdd*bit2}
++ v(xnov.dsel0)={vdd*bit0} v(xnov.dsel1)={vdd*bit1} v(xnov.dsel2)={vdd*bit2}
 .save v(lt) v(ltb) v(ld) v(ldb)
 
 * lt is also nutmeg's less-than operator, so the load nodes are quoted below

@@ -2,6 +2,9 @@
 .param vt=1.2 fout=350e6 gap_code=0
 
 .param period={1/fout}
+.param bit0={floor(gap_code) - 2*floor(gap_code/2)}
+.param bit1={floor(gap_code/2) - 2*floor(gap_code/4)}
+.param bit2={floor(gap_code/4) - 2*floor(gap_code/8)}
 .param vddon=4n
 * vdd rises from 0 at the fastest ramp that the datasheet allows
 .param ramp=20n
@@ -10,7 +13,9 @@
 .param vddoff={enable + 4*period}
 .param stop={vddoff + 5n}
 .csparam stop={stop}
-.csparam step={period/300}
+* The time step follows the output period, as in the outputs deck. Against a 300th of the period, a 100th read
+* the largest gate-drain voltage 2 mV lower at ss, 1.32 V, 0 C and vt 1.2 V, in 59 % fewer time points.
+.csparam step={period/100}
 .csparam vtlevel={vt}
 
 * vt is up from the start and vdd follows; vdd is later lost while the outputs run
@@ -28,11 +33,11 @@ xclkp clk notclock vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 xq2n q2 notclock 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xq2p q2 notclock vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-vgap0 gap0source 0 {vdd*(floor(gap_code) - 2*floor(gap_code/2))}
+vgap0 gap0source 0 {vdd*bit0}
 rgap0 gap0source gap0 100
-vgap1 gap1source 0 {vdd*(floor(gap_code/2) - 2*floor(gap_code/4))}
+vgap1 gap1source 0 {vdd*bit1}
 rgap1 gap1source gap1 100
-vgap2 gap2source 0 {vdd*(floor(gap_code/4) - 2*floor(gap_code/8))}
+vgap2 gap2source 0 {vdd*bit2}
 rgap2 gap2source gap2 100
 
 xnov clk q2 en gap0 gap1 gap2 pt pd run vdd 0 nonoverlap
@@ -59,7 +64,12 @@ cphidb ldb 0 1p
 .option method=gear gminsteps=0
 * The generator's stop latches hold either state in DC with clk low, so the operating point is told that it
 * starts idle. With the idle node alone source stepping still failed at fast, vt 0.7 V and gap code 4.
-.nodeset v(xnov.idle)={vdd} v(xnov.run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
+.nodeset v(xnov.idle)={vdd} v(run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
+* The gap code's hand-over latches are transparent while idle, and one mismatch sample at slow and 0 C
+* failed its operating point until they were told the code too.
+.nodeset v(xnov.held0)={vdd*bit0} v(xnov.held1)={vdd*bit1} v(xnov.held2)={vdd*bit2}
++ v(xnov.tsel0)={vdd*bit0} v(xnov.tsel1)={vdd*bit1} v(xnov.tsel2)={vdd*bit2}
++ v(xnov.dsel0)={vdd*bit0} v(xnov.dsel1)={vdd*bit1} v(xnov.dsel2)={vdd*bit2}
 .save v(lt) v(ld) v(vt) v(phit) v(phitb) v(phid) v(phidb)
 + v(xout.pgt) v(xout.pgtb) v(xout.pgd) v(xout.pgdb) v(pgfree) v(park) v(keepoff)
 + v(xout.xdrivert.drain) v(xout.xdrivertb.drain) v(xout.xdriverd.drain) v(xout.xdriverdb.drain)

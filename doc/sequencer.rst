@@ -252,11 +252,12 @@ Registers
      - 1
      - 0
      - Acknowledge toggle, returned once the walk has reached the word
-   * - taken
+   * - taken, settled
      - q16
-     - 1
+     - 1, 1
      - 0
-     - The target holds the word in transfer, which is acknowledged once the codes have reached it
+     - The target holds the word in transfer, and the codes reached it one q16 edge ago; the acknowledge follows
+       one edge after settled
    * - copied, owned
      - q16
      - 1, 1
@@ -304,20 +305,23 @@ Word transfer
 
 A word taken while running goes to the shadow register, and the request toggles at the same edge. The q16 domain
 synchronises the toggle in two flops. At the next edge after it arrives (the third after the load edge), the q16
-domain copies the shadow register into its target and sets taken. It then walks, one step per edge, and at the
-first edge at which its codes already equal the target it toggles the acknowledge and clears taken. The port
+domain copies the shadow register into its target and sets taken. It then walks, one step per edge. At the first
+edge at which its codes already equal the target it sets settled, and at the next it toggles the acknowledge and
+clears both. The port
 domain synchronises the acknowledge in two flops. The transfer is in flight, and busy is high, from the load edge
 until the acknowledge has arrived, and a word loaded meanwhile is refused. The shadow register only changes at a
 load edge that is not refused, so the q16 domain always copies a whole word that has held still for at least two
 q16 edges.
 
-For example, a word from code 5, /4, gap 4 to code 2, /2, gap 1 is copied at the third q16 edge and walks in five
-steps at the fourth to the eighth (gap 1, codes 4, 3 and 2, then /2). The acknowledge toggles at the ninth, and
-busy falls at the second sclk edge after that.
+For example, a word from code 6, /4, gap 4 to code 2, /2, gap 1 is copied at the third q16 edge and walks in six
+steps at the fourth to the ninth (gap 1, codes 5, 4, 3 and 2, then /2). The acknowledge toggles at the
+eleventh, and busy falls at the second sclk edge after that.
 
-We acknowledge one edge after the last step rather than at it because the code register beside the ring takes
-the codes at the falling edge of q16. When busy falls, the ring, the divider and the non-overlap generator all
-run at the word's codes, and a measurement started then sees them.
+We acknowledge two edges after the last step rather than at it. The code register beside the ring takes the codes
+at the falling edge of q16 after the last step, the divider's select lands at the end of that q16 cycle, and the
+non-overlap generator hands a new gap code from one delay path to the other within the next clk period, which at
+/16 is the next q16 cycle. When busy falls, the ring, the divider and the non-overlap generator all run at the
+word's codes, and a measurement started then sees them.
 
 We made busy itself cover the walk, rather than adding a status of its own, because the datasheet already
 promises that busy stays high while a word is applied and the host already waits on it. It also keeps one rule
@@ -489,7 +493,7 @@ q16, and passes them while run is low. Monitors check at every q16 rising edge a
        ring has stopped, the restart word holds for 40 q16 edges, and the next transfer is taken.
    * - next_word_at_busy_low
      - With a 1 ns sclk every word is loaded as soon as busy falls after the one before, and busy must be high for
-       exactly N + 5 q16 edges for a walk of N steps. The words are code 5, /4, gap 4, then code 2, /2, gap 1,
+       exactly N + 5 q16 edges for a walk of N steps. The words are code 6, /4, gap 4, then code 2, /2, gap 1,
        then the longest walks (code 0, /2, gap 1 to code 63, /16, gap 0 and back), a word with nothing to walk, an
        illegal word, and six walks in which the divide ratio and the gap move before and after the ring code and
        before and after each other. A legal word loaded 20 q16 edges into the walk up is refused and leaves the
@@ -516,7 +520,7 @@ Results of ``signoff sim signoff/anaphix.toml logic --corner tt``, about 5 s:
    * - reset_unknowns
      - 0
    * - Random words
-     - 251 taken, 91 refused, 27 stops, 16 cancelled transfers
+     - 247 taken, 95 refused, 27 stops, 16 cancelled transfers
    * - busy after a word taken while running, 20 ns sclk, 32 ns q16
      - falls 57 sclk edges after the load edge (22 steps)
    * - busy for the longest walk, 1 ns sclk

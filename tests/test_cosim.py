@@ -14,7 +14,7 @@ TOP = Path(__file__).parent / "cases" / "cosim_top.v"
 LINE = re.compile(r"^(load|end) code (\d+) div (\d) gap (\d) refused ([01])$")
 
 # a direct write, then walks up, down and the short walk down that once met a busy that fell too early
-WORDS = [cosim.Word(1, 31, 2, 0), cosim.Word(1, 40, 8, 4), cosim.Word(1, 5, 4, 4), cosim.Word(1, 2, 2, 1)]
+WORDS = [cosim.Word(1, 31, 2, 0), cosim.Word(1, 40, 8, 4), cosim.Word(1, 6, 4, 4), cosim.Word(1, 2, 2, 1)]
 
 
 def run_host(words, folder, root=ROOT):

@@ -622,7 +622,7 @@ module sequencer_tb;
     // Each word is loaded as soon as busy has fallen after the one before
     task automatic case_next_word(output int longest, output real longest_ns, output setting_t longest_from,
                                   output setting_t longest_to);
-        setting_t walks[6] = '{setting(5, 1, 4), setting(2, 0, 1), setting(0, 0, 1), setting(63, 3, 0),
+        setting_t walks[6] = '{setting(6, 1, 4), setting(2, 0, 1), setting(0, 0, 1), setting(63, 3, 0),
                                setting(0, 0, 1), setting(0, 0, 1)};
         setting_t orders[6] = '{setting(40, 0, 4), setting(20, 2, 2), setting(20, 0, 0), setting(20, 2, 5),
                                 setting(10, 1, 3), setting(30, 3, 7)};
