@@ -29,14 +29,9 @@ SESSIONS_PER_WORKER = 2
 JITTER_AT = 350e6
 
 
-def _cores():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
-WORKERS = min(4, _cores())
+# The codes run one session at a time, so that the sign-off's own count of parallel runs sets the load on the
+# machine: beyond four runs at once every run takes about a quarter more CPU time here.
+WORKERS = 1
 
 
 def period_measures(half, divider=False, suffix=""):

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -80,16 +79,16 @@ def prepare(folder, root):
 
 
 def run(folder):
-    """CPU seconds (user plus sys) of one ngspice run of the deck in folder."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """CPU seconds (user plus sys) of one ngspice run of the deck in folder, of that process alone."""
     environment = os.environ | {"PDK": "ihp-sg13g2"}
-    done = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "reference.log").write_text(log)
-    if done.returncode != 0 or "period" not in log or "failed" in log.lower():
+    with open(folder / "reference.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "reference.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = (folder / "reference.log").read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or "period" not in text or "failed" in text.lower():
         raise ReferenceError(f"ngspice failed; see {folder / 'reference.log'}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return usage.ru_utime + usage.ru_stime
 
 
 def budget(seconds):

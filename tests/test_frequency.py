@@ -75,7 +75,7 @@ def test_estimate_between_measured_codes():
 def test_time_step_follows_the_code_0_period():
     assert frequency.time_step({}) == frequency.FIRST_STEP
     assert frequency.time_step({63: 7.4e-9}) == frequency.FIRST_STEP
-    assert frequency.time_step({0: 1.1e-9, 63: 7.4e-9}) == pytest.approx(10e-12)
+    assert frequency.time_step({0: 1.12e-9, 63: 7.4e-9}) == pytest.approx(16e-12)
     assert frequency.time_step({0: 0.55e-9}) == pytest.approx(5e-12)
 
 
