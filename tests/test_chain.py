@@ -74,8 +74,9 @@ def test_ring_runs_take_their_length_and_step_from_earlier_runs(monkeypatch):
     ring = chain.ring_runs(1.08)
     assert [ring(code) for code in (0, 63, 30)] == pytest.approx([1e-6 / periods[code] for code in (0, 63, 30)])
     assert calls[0] == (0, chain.frequency.FIRST_GUESS, chain.frequency.FIRST_STEP)
-    assert calls[1] == (63, pytest.approx(1.1e-9 * chain.frequency.SPAN_GUESS), pytest.approx(10e-12))
-    assert calls[2] == (30, pytest.approx(1.1e-9 + 5.5e-9 * 30 / 63), pytest.approx(10e-12))
+    step = 1.1e-9 / chain.frequency.STEPS_PER_PERIOD
+    assert calls[1] == (63, pytest.approx(1.1e-9 * chain.frequency.SPAN_GUESS), pytest.approx(step))
+    assert calls[2] == (30, pytest.approx(1.1e-9 + 5.5e-9 * 30 / 63), pytest.approx(step))
 
 
 def ring_and_taps(wrong=None):

@@ -75,8 +75,8 @@ def test_estimate_between_measured_codes():
 def test_time_step_follows_the_code_0_period():
     assert frequency.time_step({}) == frequency.FIRST_STEP
     assert frequency.time_step({63: 7.4e-9}) == frequency.FIRST_STEP
-    assert frequency.time_step({0: 1.12e-9, 63: 7.4e-9}) == pytest.approx(16e-12)
-    assert frequency.time_step({0: 0.55e-9}) == pytest.approx(5e-12)
+    assert frequency.time_step({0: 1.12e-9, 63: 7.4e-9}) == pytest.approx(1.12e-9 / frequency.STEPS_PER_PERIOD)
+    assert frequency.time_step({0: 0.55e-9}) == pytest.approx(0.55e-9 / frequency.STEPS_PER_PERIOD)
 
 
 def test_estimate_beyond_measured_codes():
