@@ -24,6 +24,9 @@ PARKED = 0.9                     # share of vt that the complement loads hold wh
 TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 MODEL_TABLES = "doc/model"        # the model's code tables, as a user picks a code
 STEP_CAP = 20e-12
+# The low range's rows judge counts, levels and the frequency within 10 %, not the power, and at 60 MHz a 30 ps cap
+# read the output 1.1 % slower than a 20 ps one (typical, vt 0.7 V) in 31 % fewer time points.
+LOW_RANGE_STEP_CAP = 30e-12
 LOADS = ("lt", "ltb", "ld", "ldb")
 
 
@@ -98,6 +101,7 @@ def enable_expected():
 
 def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
     stop = enable_expected() + (CYCLES + 1.5) / fout + 2e-9
+    cap = STEP_CAP if fout >= LONG_GAP_BELOW else LOW_RANGE_STEP_CAP
     saved = " ".join([*(f"v(xdut.{name})" for name in ("ring", "clk", "q2", "q4", "q8")), "v(q16)", "v(en)", "v(vdd)",
                       *(f"v(load_{name[1:]})" for name in LOADS), "i(vvdd)", "i(vvt)"])
     body = f"""{circuit(code, ratio, gap_code, vt, vdd)}
@@ -108,7 +112,7 @@ def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
 .control
 save {saved}
 set xtrtol=7
-tran {STEP_CAP:.3g} {stop:.4g}
+tran {cap:.3g} {stop:.4g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
