@@ -41,11 +41,13 @@ def targets():
 
 
 CONTROLS = [*(f"sel{k}" for k in range(1, 16)), "trim1", "trim2", "trim3"]
+# the gap code as the code register hands it to the non-overlap generator
+RETIMED_GAP = ["rgap0", "rgap1", "rgap2"]
 
 
 def changes_deck(stop, vt, vdd, top, delay):
-    saved = " ".join(["v(q16)", "v(en)", "v(vdd)", "v(busy)", "v(refused)", "v(div0)", "v(div1)", "v(gap0)",
-                      "v(gap1)", "v(gap2)", *(f"v(xdut.{name})" for name in CONTROLS),
+    saved = " ".join(["v(q16)", "v(en)", "v(vdd)", "v(busy)", "v(refused)", "v(div0)", "v(div1)",
+                      *(f"v(xdut.{name})" for name in [*CONTROLS, *RETIMED_GAP]),
                       *(f"v(load_{name[1:]})" for name in chain.LOADS)])
     body = f"""{chain.circuit(CODE, FIRST_RATIO, 0, vt, vdd, delay=delay)}
 * time step and trtol as in the chain bench
@@ -72,9 +74,9 @@ def ring_code(columns, moment, vdd):
 
 def ratio_and_gap(columns, moment, vdd):
     high = {name: np.interp(moment, columns["time"], columns[name]) > vdd / 2
-            for name in ("div0", "div1", "gap0", "gap1", "gap2")}
+            for name in ("div0", "div1", *RETIMED_GAP)}
     ratio = codes.RATIOS[2 * high["div1"] + high["div0"]]
-    return ratio, 4 * high["gap2"] + 2 * high["gap1"] + high["gap0"]
+    return ratio, 4 * high["rgap2"] + 2 * high["rgap1"] + high["rgap0"]
 
 
 def window_ends(columns, vdd, end):

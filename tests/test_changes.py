@@ -18,7 +18,7 @@ def levels(code, ratio, gap_code):
     div1, div0 = codes.divide_bits(ratio)
     gap2, gap1, gap0 = codes.gap_bits(gap_code)
     values = {f"sel{k}": sel[k - 1] for k in range(1, 16)} | {f"trim{k}": trim[k - 1] for k in range(1, 4)}
-    return values | {"div0": div0, "div1": div1, "gap0": gap0, "gap1": gap1, "gap2": gap2}
+    return values | {"div0": div0, "div1": div1, "rgap0": gap0, "rgap1": gap1, "rgap2": gap2}
 
 
 def run(targets=None, periods=None, extra=()):
@@ -32,7 +32,7 @@ def run(targets=None, periods=None, extra=()):
         values = np.zeros_like(time)
         for (start, stop), target in zip(zip(steps, steps[1:]), targets):
             values[(time >= start) & (time < stop)] = levels(*target)[name] * VDD
-        columns[f"xdut.{name}" if name.startswith(("sel", "trim")) else name] = values
+        columns[f"xdut.{name}" if name.startswith(("sel", "trim", "rgap")) else name] = values
     starts = []
     for (start, stop), period in zip(zip(steps, steps[1:]), periods):
         starts += list(np.arange(max(start, EN) + 0.5 * NS, stop - period, period))
