@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anaphix.toml
 
-.PHONY: all setup test main gds layout picture signoff model frequency trim outputs chain restart powerup logic changes clean
+.PHONY: all setup test main gds layout picture signoff model frequency trim outputs chain restart powerup gapstep logic changes clean
 
 all: test signoff
 
@@ -54,7 +54,7 @@ changes: layout
 	signoff sim sweeps/changes.toml changes -j 3 --out build/changes
 
 # one bench at the typical corner, while designing (logic is the sequencer's testbench and reset test)
-frequency trim outputs chain restart powerup logic:
+frequency trim outputs chain restart powerup gapstep logic:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
 
 # the sequencer's OpenROAD flow, from rtl/ to the routed layout, with its slack and violations
@@ -75,6 +75,11 @@ MODEL ?= doc/model
 .PHONY: datasheet
 datasheet:
 	$(PYTHON) -m anaphix.datasheet --run $(RUN) --label "$(LABEL)" $(if $(MODEL),--model $(MODEL),--no-model) --out doc/datasheet
+
+# the CPU budget's reference deck, three times on one core (build/reference)
+.PHONY: reference
+reference:
+	$(PYTHON) -m anaphix.reference --repeat 3
 
 clean:
 	rm -rf build

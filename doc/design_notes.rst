@@ -285,6 +285,11 @@ Codes from the model's table
    error count. The settings came out as the search gave them at every corner (for example code 11, /2 at
    typical and 350 MHz, and code 21, /8 at 60 MHz).
 
+   The nearest code on a log scale put the power row at 342 MHz at typical, 2 % below the 350 MHz that it is
+   specified at. The chain now takes the slowest code at or above its frequency. Once the ring was drawn, a
+   sign-off run with the schematic ring's tables chose code 10 at typical and read 387 MHz, and the chain's error
+   count flagged it, as it should, until the tables were made again from the extracted ring.
+
 Running changes cost too much for CI
    A code change while the ring runs reaches the ring only after the request has crossed into the q16 domain and
    the sequencer has stepped, so one change takes three to four q16 cycles, 130 to 280 ns at code 31. The
@@ -312,8 +317,24 @@ Operating point of the outputs deck failed at fast
    vdd, and that run then converged by source stepping. A clean-clone CI run then failed the same way at fast,
    vt 0.7 V and gap code 4 (gmin stepping failed there too), so every stop latch of the generator (e1, e2, e3,
    et, dgo, run) now gets its idle level as well. All six gap codes at fast then converged, and so did every run
-   of the next CI run. The chain and restart benches ramp vdd from 0 V
-   and need no hint.
+   of the next CI run. The chain ramps vdd from 0 V and needs no hint. The restart bench now starts from an
+   operating point with vdd up and the circuit parked, with the same hints, so its first start is like every
+   later one and it does not spend 20 ns of 20 ps steps on the vdd ramp.
+
+   The gap code's hand-over latches (see the non-overlap generator) added another case: the 14th of the 40
+   mismatch samples of the gap row, at slow, 0 C and vt 0.7 V, failed its operating point, with gmin stepping
+   and source stepping alike, while the generator without them converged on the same sample. The latches are
+   transparent while idle, and telling them the gap code as well (held, tsel and dsel of the generator) made the
+   sample converge by source stepping. The nodeset of run in the outputs and power-up decks named a node inside
+   the generator that does not exist (ngspice warned and dropped it); it now names the top-level net.
+
+The model's gap run after the hand-over
+   The frequency bench measures the six short gap codes in one run of the generator and the output stage, each
+   code set halfway through the phase that ends at its gap. With the hand-over latches the generator takes a
+   new code only at the end of a PhiD, and both gaps of the next period use it. The first run after the change
+   read 211, 219, 287, 313, 684 and 689 ps for codes 0 to 5, about 1.4 times apart only every second code, and
+   the legality table made from it was wrong. The run now gives each code a clk period of its own and changes the code in the PhiD before
+   it. The model's tables then read 211, 288, 479, 688, 997 and 1377 ps at typical.
 
 The sequencer in ngspice
    The chain runs the sequencer in Icarus through ``d_cosim``, with a host module that resets it and shifts
@@ -323,15 +344,24 @@ The sequencer in ngspice
    host gates its outputs with a ready bit that rises at 0.1 ns. And a register whose reset is declared as an
    initial value sees no falling edge, so the host drives rst_n high and then low at 50 ps.
 
-   Any XSPICE element in a deck with clocked sources or the LC loads makes ngspice take 1.5 to 1.8 times as
+   Any XSPICE element in a deck with clocked sources or the LC loads made ngspice take 1.5 to 1.8 times as
    many time points, even an ``adc_bridge`` that reads a constant source: the outputs deck went from 755 to
    1354 points and the whole circuit at typical and 350 MHz from 2256 to 3358, with the same time-step cap.
-   Neither trtol nor the output step moved it. The whole-circuit runs pay this for the sequencer (see CPU
-   budget).
+   ngspice sets trtol to 1 in any deck with an XSPICE device, in place of its usual 7, and ``.option trtol``
+   cannot undo it; the shell variable ``xtrtol`` can. With ``set xtrtol=7`` and a 20 ps cap the chain at
+   typical, vt 1.2 V and 350 MHz read 340.5 MHz and 3.42 mW against 341.3 MHz and 3.39 mW before (trtol 1,
+   40 ps), in 2141 time points against 2647 and a third less CPU time, and 60 MHz agreed within 0.05 %. With the
+   40 ps cap kept, trtol 7 read 1.3 % slow and 5.7 % high, so the cap went down as trtol went up. In the low
+   range the cap is 30 ps, which read 60 MHz 1.1 % slower than 20 ps in 31 % fewer points, because its rows judge
+   the frequency only within 10 % and not the power.
 
-   The host shifts the word at 1 GHz. The logic simulation has no delays, so only the order of events counts,
-   and the flow closes the port's timing at 50 MHz. At 50 MHz the first word would take 260 ns, and every ns
-   before en costs about 3 s of CPU in the whole circuit, although nothing moves.
+   The logic simulation has no delays, so while the host shifts a word only the order of events counts, and the
+   flow closes the port's timing at 50 MHz. The host shifts its first word in at 1 GHz while vdd rises and
+   times the load edge for 0.5 ns after vdd is up, so en follows at 23 ns. Later words wait for busy at 50 MHz,
+   because every Icarus event is a moment that ngspice must not step back across. A host that shifted at 4 GHz
+   right after vdd met ``time reversal`` at 25.9 ns with a 50 ps cap: its en edge fell 0.25 ns after the load
+   edge, while the codes that the load edge had changed were still switching the analog side, and ngspice
+   rejected a step across it.
 
 Frequency bench too slow for CI
    The first sweep took about 62 CPU-minutes for the 64 codes of one corner. Three things cost it: the whole
@@ -483,22 +513,11 @@ vt 0.7 V. Every figure met its row, so no crossing became a row of its own.
 Mismatch
 --------
 
-The complement skew and the gap were taken over 40 fixed-seed mismatch samples at slow, vt 0.7 V, 350 MHz and gap
-code 0. At 0 C these are the gap row's samples in the clean-clone CI run, with the extracted output stage; at
-85 C they ran once outside CI, with the stage's schematic.
+The gap and the complement skew over the gap row's 40 fixed-seed mismatch samples (slow, 0 C, vt 0.7 V, 350 MHz,
+gap code 0), with the drawn stage extracted, come from the sign-off run that the table names. ``make datasheet``
+writes the table with the datasheet, so the two always name the same run.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Skew, worst / mean / sigma
-     - Gap, worst / mean / sigma
-   * - 0 C, extracted stage (CI)
-     - 15.8 / 12.0 / 2.6 ps
-     - 242.0 / 262.1 / 9.0 ps
-   * - 85 C, schematic stage
-     - 13.1 / 6.6 / 2.8 ps
-     - 222.1 / 241.8 / 7.7 ps
+.. include:: datasheet/mismatch.rst
 
 The worst skew stays below half of the 40 ps limit, so no sample row of our own was added. The gap row's own
 samples cover the gap in CI.
