@@ -30,14 +30,14 @@ LOW_RANGE_STEP_CAP = 30e-12
 LOADS = ("lt", "ltb", "ld", "ldb")
 
 
-def idle_nodesets(generator, gap_code):
-    """Operating point hints for the non-overlap generator instance generator (xnov, say), idle at gap_code. Its
-    stop latches hold either state in DC with clk low, and its gap code's hand-over latches are transparent while
-    idle, so they are told the code."""
+def idle_state(generator, gap_code):
+    """Node levels that hold the non-overlap generator instance generator (xnov, say) idle at gap_code while the
+    operating point is found. Its stop latches hold either state in DC with clk low, and hints alone (.nodeset)
+    left some runs without an operating point (see the outputs deck)."""
     bits = dict(zip((2, 1, 0), codes.gap_bits(gap_code)))
     held = " ".join(f"v({generator}.{name}{bit})={{{bits[bit]}*vdd}}" for name in ("held", "tsel", "dsel") for bit in range(3))
     stopped = " ".join(f"v({generator}.{name})=0" for name in ("et", "dgo", "e1", "e2", "e3"))
-    return f".nodeset v({generator}.idle)={{vdd}} v(run)=0 {stopped}\n.nodeset {held}"
+    return f".ic v({generator}.idle)={{vdd}} v(run)=0 {stopped}\n.ic {held}"
 
 
 def smallest_ratio(gap_code):
@@ -91,7 +91,7 @@ xdut en {ports} t_pin tb_pin d_pin db_pin q16 run vdd vt 0 anaphix
 * the sequencer's clock pin and its tree
 cq16 q16 0 20f
 {loads}
-{"" if ramped else ".option gminsteps=0" + chr(10) + idle_nodesets("xdut.xnonoverlap", gap_code)}"""
+{"" if ramped else ".option gminsteps=0" + chr(10) + idle_state("xdut.xnonoverlap", gap_code)}"""
 
 
 def enable_expected():

@@ -61,12 +61,12 @@ cphidb ldb 0 1p
 
 * gminsteps=0 goes straight to source stepping, several times faster here
 .option method=gear gminsteps=0
-* The generator's stop latches hold either state in DC with clk low, so the operating point is told that it
-* starts idle. With the idle node alone source stepping still failed at fast, vt 0.7 V and gap code 4.
-.nodeset v(xnov.idle)={vdd} v(run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
-* The gap code's hand-over latches are transparent while idle, and one mismatch sample at slow and 0 C
-* failed its operating point until they were told the code too.
-.nodeset v(xnov.held0)={vdd*bit0} v(xnov.held1)={vdd*bit1} v(xnov.held2)={vdd*bit2}
+* The generator's stop latches hold either state in DC with clk low, and its gap code's hand-over latches are
+* transparent while idle, so the operating point holds the generator idle at the run's gap code. As hints
+* (.nodeset) they still left one mismatch sample at slow and 0 C, or gap code 3 at fast, without an operating
+* point, whichever of them were given.
+.ic v(xnov.idle)={vdd} v(run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
+.ic v(xnov.held0)={vdd*bit0} v(xnov.held1)={vdd*bit1} v(xnov.held2)={vdd*bit2}
 + v(xnov.tsel0)={vdd*bit0} v(xnov.tsel1)={vdd*bit1} v(xnov.tsel2)={vdd*bit2}
 + v(xnov.dsel0)={vdd*bit0} v(xnov.dsel1)={vdd*bit1} v(xnov.dsel2)={vdd*bit2}
 .save v(lt) v(ltb) v(ld) v(ldb)

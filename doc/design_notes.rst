@@ -325,7 +325,13 @@ Operating point of the outputs deck failed at fast
    mismatch samples of the gap row, at slow, 0 C and vt 0.7 V, failed its operating point, with gmin stepping
    and source stepping alike, while the generator without them converged on the same sample. The latches are
    transparent while idle, and telling them the gap code as well (held, tsel and dsel of the generator) made the
-   sample converge by source stepping. The nodeset of run in the outputs and power-up decks named a node inside
+   sample converge, but then gap code 3 at fast failed, and more hints made the sample fail again. A 1e12 ohm
+   shunt on every node (``rshunt``) made both converge, but the sample then started from another state and lost
+   two pulses, so it was dropped. The outputs deck, the restart bench and the gap step bench now hold the
+   generator's stop latches and hand-over latches at their idle levels while the operating point is found
+   (``.ic`` without ``uic``), and let them go at the first time step. Both runs then converged, and the sample
+   gave the same figures as with the hints. The power-up deck starts with vdd at 0 V, where these levels do not
+   hold, so it keeps its hints. The nodeset of run in the outputs and power-up decks had named a node inside
    the generator that does not exist (ngspice warned and dropped it); it now names the top-level net.
 
 The model's gap run after the hand-over
