@@ -31,6 +31,8 @@ MODEL_FIGURES = {
     "trim.trim_step_max": "model fitted to schematic runs",
 }
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout (OpenROAD)"}
+# drawn blocks with configurations of their own beside the output stage's, whose runs sit beside the main one
+DRAWN_ALONE = ("ring_oscillator", "divider")
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MODEL_COLUMNS = ["code", "ratio", "frequency_mhz", *(f"gap{code}_ps" for code in codes.GAP_CODES), "jitter_ps"]
@@ -669,19 +671,16 @@ def write(path, text):
     path.write_text(text)
 
 
-def stage_table(stage_run, stage_config, root, label, explicit):
-    """The output stage configuration's rows, or a sentence saying that the run has none."""
+def stage_table(stage_run, stage_config, root, label, explicit, block="output stage"):
+    """The rows of a drawn block's own configuration, or a sentence saying that the run has none."""
     values_path = Path(stage_run) / "spec" / "values.csv"
     if not Path(stage_run).is_dir() and not explicit:
-        print(f"note: {stage_run} does not exist, so the output stage's own table says it was not run",
-              file=sys.stderr)
-        return ("The output stage's own configuration was not part of this run, so its table is not generated "
-                "here.\n")
+        print(f"note: {stage_run} does not exist, so the {block}'s own table says it was not run", file=sys.stderr)
+        return f"The {block}'s own configuration was not part of this run, so its table is not generated here.\n"
     rows, corners = read_config(stage_config, root)
     values = group(read_values(values_path, rows))
     sources = Sources(stage_run, corners)
-    return row_table(rows.values(), values, sources, corners,
-                     f"Rows of the output stage's own configuration ({label})")
+    return row_table(rows.values(), values, sources, corners, f"Rows of the {block}'s own configuration ({label})")
 
 
 def spread(values, worst):
@@ -774,6 +773,13 @@ def make(run, label, out, images, config, stage_config, stage_run, model_folder,
     write(out / "own_rows.rst", top + row_table(own, values, sources, corners,
                                                 f"The project's own rows ({label})"))
     write(out / "stage_rows.rst", top + stage)
+    for cell in DRAWN_ALONE:
+        block = cell.replace("_", " ")
+        cell_run = run.parent / cell
+        table = stage_table(cell_run, Path(root) / "signoff" / f"{cell}.toml", root, label, False, block)
+        if cell_run.is_dir():
+            table += f"\nsignoff's own verdict on the {block}'s run: SIGNOFF {verdict(cell_run)}.\n"
+        write(out / f"{cell}_rows.rst", top + table)
     for row in (row for row in rows.values() if row.samples and row.bench == "outputs"):
         write(out / "mismatch.rst", top + mismatch_table(values, run, corners, label, row.name))
 

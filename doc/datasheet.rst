@@ -205,9 +205,9 @@ margin to the limit. The Source column says what was simulated. It can name seve
    * - Source
      - Simulated
    * - schematic
-     - The transistor schematics, with junction areas and estimated wire loads
-   * - extracted output stage
-     - The drawn output stage from its extracted layout, beside the schematics of the other blocks
+     - The transistor schematics of the blocks that are not drawn, with junction areas and estimated wire loads
+   * - extracted ring oscillator, divider, output stage
+     - The drawn blocks from their extracted layouts, beside the schematics of the other blocks
    * - extracted layout
      - A drawn block alone, from its extracted layout
    * - sequencer RTL
@@ -224,9 +224,13 @@ the ring:
 
 .. include:: datasheet/own_rows.rst
 
-The output stage is also judged alone in a configuration of its own, with DRC and LVS of its layout:
+Each drawn block is also judged alone in a configuration of its own, with DRC and LVS of its layout:
 
 .. include:: datasheet/stage_rows.rst
+
+.. include:: datasheet/ring_oscillator_rows.rst
+
+.. include:: datasheet/divider_rows.rst
 
 Frequency
 ---------
@@ -266,16 +270,29 @@ Outputs
 Layout
 ------
 
-The output stage (the four drivers with their coupling capacitors, the complement balance and the clamp pairs)
-is drawn on the kit's PCells, 150 x 58.8 um. The picture comes from ``make picture``, not from the sign-off run.
+The output stage (the four drivers with their coupling capacitors, the complement balance and the clamp pairs),
+the ring oscillator and the divider are drawn on the kit's PCells. The pictures come from ``make picture``, not
+from the sign-off run.
 
 .. figure:: output_stage_layout.png
    :alt: The drawn output stage
 
-   The drawn output stage, from the GDS that layout/output_stage.py writes (``make picture``).
+   The drawn output stage, 150 x 58.8 um, from the GDS that layout/output_stage.py writes.
 
-The ring, the divider, the non-overlap generator, the park control and the code register are not drawn yet. The
-sequencer goes through the kit's OpenROAD flow, described in the flow document (Sequencer flow).
+.. figure:: ring_oscillator_layout.png
+   :alt: The drawn ring oscillator
+
+   The drawn ring oscillator, 136.5 x 14.2 um: the fixed loop and the enable NAND at the left, the sixteen equal
+   coarse elements in one row, the output tap and buffer at the right, and the trim row beneath the fixed loop.
+
+.. figure:: divider_layout.png
+   :alt: The drawn divider
+
+   The drawn divider, 99 x 5.4 um: the first toggle stage at the left, where the ring's output comes in, then the
+   ripple stages, the tap buffers, the select register and the output mux.
+
+The non-overlap generator, the park control and the code register are not drawn yet. The sequencer goes through
+the kit's OpenROAD flow, described in the flow document (Sequencer flow).
 
 .. figure:: sequencer_layout.png
    :alt: The routed sequencer
