@@ -233,6 +233,41 @@ Trim row on a floating well
    The link from the main vdd rail to the trim row was drawn outside the trim row's ntap, so LVS found the nine
    trim PMOS on a well of their own. The trim ntap now runs to the block's left end, where the link lands.
 
+Extracted ring against the schematic
+   The ring bench (``signoff run signoff/ring_oscillator.toml``, codes 0 and 63 loaded by the divider's first
+   stage) read these frequencies in MHz on the schematic with its estimated wire loads, before they were removed,
+   and on the extracted layout:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code 0, schematic
+        - Code 0, extracted
+        - Code 63, schematic
+        - Code 63, extracted
+      * - tt
+        - 1265.8
+        - 1280.4 (+1.2 %)
+        - 215.1
+        - 254.0 (+18 %)
+      * - slow
+        - 789.5
+        - 787.2 (-0.3 %)
+        - 134.8
+        - 158.6 (+18 %)
+      * - fast
+        - 1880.3
+        - 1929.2 (+2.6 %)
+        - 314.8
+        - 373.3 (+19 %)
+
+   Code 0 barely moved, because the fixed loop's wiring came out close to its estimates. Code 63 runs through
+   all sixteen elements, whose drawn links and shared drain stripes carry less capacitance than the 2 fF a node
+   that the schematic assumed, so the slow end moved up by a fifth. Every row of the ring still holds (the slow
+   top keeps 12 % of margin and the fast bottom 22 %), and the frequency bench, the model's tables and the
+   legality table now come from the extracted ring.
+
 Trim steps after extraction
    The three trims add up to 85 % of an element at tt (51, 55 and 65 ps against 199 ps) and 88 % at slow,
    against the 75 % that they were sized for. The elements come out lighter than the 2 fF estimates, because
@@ -300,14 +335,54 @@ Running changes cost too much for CI
    overlap, the codes at the blocks at the end of each word, the output frequency against the ring alone and
    refused words.
 
-   The first sweep met every row at fast: no runt, no overlap, every code and ratio at the blocks as the words
-   asked, 0.70 % between the output frequency and the ring alone over the ratio, and no refused word. At tt and
-   slow ngspice stopped with ``time reversal in Icarus Shim VPI`` at 109.5 and 373.5 ns: a transient step that
-   ngspice rejected after Icarus had already run up to an event of the host, which Icarus cannot undo. The host
-   had run sclk all the time, so Icarus had an event every 0.5 ns. It now ticks sclk only while it shifts a word
-   or waits for the acknowledge. With this host, tt met every row too (``signoff sim sweeps/changes.toml changes
-   --corner tt``: no runt, no overlap, no code error, 0.69 % frequency, no refused word). The rerun of slow had
-   not finished when these notes were written, so slow has no result yet, and fast ran with the old host.
+   The first sweep met every row at fast. At tt and slow ngspice printed ``time reversal in Icarus Shim VPI``
+   at 109.5 and 373.5 ns: ngspice rejected a transient step after Icarus had already run up to an event of the
+   host inside it, and Icarus cannot go back. The host then ran sclk at 1 GHz all the time, so Icarus had an
+   event every 0.5 ns, and a step is rejected most often while the analog side switches. With sclk running only
+   while the host shifted a word or waited for the acknowledge, slow still printed two reversals, 6 and 2 ps
+   back at 292 ns, while the host waited. The host now waits for busy with sclk at the port's rated 50 MHz, an
+   event every 10 ns, and shifts only while the analog side is quiet.
+
+   The sweep now runs with the drawn ring and divider extracted, the gap code through the code register, and
+   ``d_cosim``'s output delay from the routed sequencer: 2.33 ns at slow and tt and 0.99 ns at fast, its latest
+   output after q16 rises at each corner (gap1, flow/timing.tcl's outputs.rpt with the 5 % derate; the flow has
+   no typical corner, so tt takes the slow figure). busy now covers the walk, so each run lasts 18 q16 periods
+   after en. ``signoff sim sweeps/changes.toml changes -j 3`` met every row at every corner, with no time
+   reversal printed:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Run
+        - Runts
+        - Overlap
+        - Code errors
+        - Frequency against the ring
+        - Refused words
+      * - tt
+        - 707 ns
+        - 0
+        - 0 ps
+        - 0
+        - 1.01 %
+        - 0
+      * - slow
+        - 1119 ns
+        - 0
+        - 0 ps
+        - 0
+        - 0.49 %
+        - 0
+      * - fast
+        - 487 ns
+        - 0
+        - 0 ps
+        - 0
+        - 2.17 %
+        - 0
+
+   The three runs took 154 CPU-minutes and 65 minutes of wall time, beside other runs.
 
 Operating point of the outputs deck failed at fast
    With the NAND4 core, the outputs deck at fast, 0 C, vt 0.7 V and gap code 0 failed its operating point
