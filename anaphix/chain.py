@@ -30,14 +30,16 @@ LOW_RANGE_STEP_CAP = 30e-12
 LOADS = ("lt", "ltb", "ld", "ldb")
 
 
-def idle_state(generator, gap_code):
-    """Node levels that hold the non-overlap generator instance generator (xnov, say) idle at gap_code while the
-    operating point is found. Its stop latches hold either state in DC with clk low, and hints alone (.nodeset)
-    left some runs without an operating point (see the outputs deck)."""
+def idle_state(generator, gap_code, stage):
+    """Node levels that hold the non-overlap generator instance generator (xnov, say) idle at gap_code, and the
+    output stage instance stage parked, while the operating point is found. The generator's stop latches hold
+    either state in DC with clk low, the stage's coupled gates have no DC path but the park devices, and hints
+    alone (.nodeset) left some runs without an operating point (see the outputs deck)."""
     bits = dict(zip((2, 1, 0), codes.gap_bits(gap_code)))
     held = " ".join(f"v({generator}.{name}{bit})={{{bits[bit]}*vdd}}" for name in ("held", "tsel", "dsel") for bit in range(3))
     stopped = " ".join(f"v({generator}.{name})=0" for name in ("et", "dgo", "e1", "e2", "e3"))
-    return f".ic v({generator}.idle)={{vdd}} v(run)=0 {stopped}\n.ic {held}"
+    parked = " ".join(f"v({stage}.{name})={{vt}}" for name in ("pgt", "pgtb", "pgd", "pgdb"))
+    return f".ic v({generator}.idle)={{vdd}} v(run)=0 {stopped}\n.ic {held}\n.ic {parked}"
 
 
 def smallest_ratio(gap_code):
@@ -91,7 +93,7 @@ xdut en {ports} t_pin tb_pin d_pin db_pin q16 run vdd vt 0 anaphix
 * the sequencer's clock pin and its tree
 cq16 q16 0 20f
 {loads}
-{"" if ramped else ".option gminsteps=0" + chr(10) + idle_state("xdut.xnonoverlap", gap_code)}"""
+{"" if ramped else ".option gminsteps=0" + chr(10) + idle_state("xdut.xnonoverlap", gap_code, "xdut.xoutput")}"""
 
 
 def enable_expected():

@@ -156,7 +156,7 @@ xout pt pd release pgfree park keepoff t_pin tb_pin d_pin db_pin vdd vt 0 output
 cq16 q16 0 20f
 {loads}
 .option method=gear gminsteps=0
-{chain.idle_state("xnov", START_CODE)}
+{chain.idle_state("xnov", START_CODE, "xout")}
 .control
 save {saved}
 tran {STEP_CAP:.3g} {stop:.6g} 0 {STEP_CAP:.3g}

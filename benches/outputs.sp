@@ -66,6 +66,9 @@ cphidb ldb 0 1p
 * (.nodeset) they still left one mismatch sample at slow and 0 C, or gap code 3 at fast, without an operating
 * point, whichever of them were given.
 .ic v(xnov.idle)={vdd} v(run)=0 v(xnov.et)=0 v(xnov.dgo)=0 v(xnov.e1)=0 v(xnov.e2)=0 v(xnov.e3)=0
+* The coupled gates have no DC path but the park devices to vt, and at fast and gap code 5 source stepping lost
+* them, so they are held at vt, where the park state leaves them, as well.
+.ic v(xout.pgt)={vt} v(xout.pgtb)={vt} v(xout.pgd)={vt} v(xout.pgdb)={vt}
 .ic v(xnov.held0)={vdd*bit0} v(xnov.held1)={vdd*bit1} v(xnov.held2)={vdd*bit2}
 + v(xnov.tsel0)={vdd*bit0} v(xnov.tsel1)={vdd*bit1} v(xnov.tsel2)={vdd*bit2}
 + v(xnov.dsel0)={vdd*bit0} v(xnov.dsel1)={vdd*bit1} v(xnov.dsel2)={vdd*bit2}

@@ -405,7 +405,10 @@ Operating point of the outputs deck failed at fast
    two pulses, so it was dropped. The outputs deck, the restart bench and the gap step bench now hold the
    generator's stop latches and hand-over latches at their idle levels while the operating point is found
    (``.ic`` without ``uic``), and let them go at the first time step. Both runs then converged, and the sample
-   gave the same figures as with the hints. The power-up deck starts with vdd at 0 V, where these levels do not
+   gave the same figures as with the hints. A later run lost gap code 5 at fast the same way, with the damping
+   resistors' models warning of voltages past their limits: the coupled gates have no DC path but the park
+   devices to vt, so they are held at vt as well, where the park state leaves them. That run then converged by
+   source stepping, with the same figures as by gmin stepping. The power-up deck starts with vdd at 0 V, where these levels do not
    hold, so it keeps its hints. The nodeset of run in the outputs and power-up decks had named a node inside
    the generator that does not exist (ngspice warned and dropped it); it now names the top-level net.
 
