@@ -2,7 +2,7 @@
 // Smallest legal ring code for each divide ratio and gap code: the gap stays within a quarter of the output
 // period at every corner from that code on. 64 means that no ring code is legal.
 localparam logic [223:0] MIN_CODE = {
-    7'd0, 7'd0, 7'd4, 7'd12, 7'd26, 7'd43, 7'd64, 7'd64,  // /2, gap codes 0 to 7
+    7'd0, 7'd0, 7'd4, 7'd12, 7'd26, 7'd42, 7'd64, 7'd64,  // /2, gap codes 0 to 7
     7'd0, 7'd0, 7'd0, 7'd0, 7'd6, 7'd14, 7'd64, 7'd64,  // /4, gap codes 0 to 7
     7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd64,  // /8, gap codes 0 to 7
     7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0  // /16, gap codes 0 to 7

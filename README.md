@@ -18,10 +18,15 @@ ends at its own clock edge, no new phase starts, and only then is the output sta
   host --sclk, sdi, load--> [sequencer] (rtl/, port domain and q16 domain)
                                  | en, sel, trim, div, gap
                                  v
-  [code_register] --> [ring_oscillator] --ring--> [divider] --clk, q2--> [nonoverlap] --pt, pd--> [output_stage] --> phit, phitb,
-   latched when q16 falls                           | q16 to the sequencer    | run to the sequencer,       ^           phid, phidb
-   or the ring is stopped                                                       the ring and the divider    [output_park] (on vt)
+  [code_register] --sel, trim--> [ring_oscillator] --ring--> [divider] --clk, q2--> [nonoverlap] --pt, pd--> [output_stage] --> phit, phitb,
+   latched when q16 falls |                                     |                    ^    |                       ^           phid, phidb
+   or the ring is stopped +--gap--------------------------------|--------------------+    run to the sequencer,  [output_park] (on vt)
+                                                               q16 to the sequencer       the ring and divider
 ```
+
+The ring oscillator, the divider and the output stage are drawn and extracted. The code register retimes the
+ring code and the gap code, which move only a few gate delays after q16 falls, and the non-overlap generator hands
+a new gap code from one delay path to the other so that both gaps of a period use the same code.
 
 ## Results
 
@@ -101,21 +106,22 @@ Python 3.11 and `signoff`, the sign-off tool that judges every row of the specif
 `signoff/pending`. On a fresh machine:
 
 ```
-make setup main    # draws the output stage, then the whole circuit at typical, 350 MHz, vt 1.2 V (build/phases.png)
+make setup main    # draws the blocks, then the whole circuit at typical, 350 MHz, vt 1.2 V (build/phases.png)
 make setup test    # tests of the measurement code
 ```
 
-`make layout` draws the output stage into build/gds and extracts it (signoff extract, then its fingers merged per
-device). `make signoff` runs both sign-off configurations (about 30 minutes on 8 cores), and `make frequency`,
-`make trim`, `make outputs`, `make chain`, `make restart`, `make powerup` or `make logic` one bench at the typical
-corner. The logic bench needs Icarus Verilog (iverilog and vvp), which CI installs when it is missing.
+`make layout` draws the ring oscillator, the divider and the output stage into build/gds and extracts the output
+stage (signoff extract, then its fingers merged per device); signoff extracts the ring and the divider itself.
+`make signoff` runs the four sign-off configurations, and `make frequency`, `make trim`, `make outputs`, `make
+chain`, `make restart`, `make powerup`, `make gapstep` or `make logic` one bench at the typical corner. vdd must
+take 20 ns or more to rise (datasheet, Using the IP), and every bench that ramps it does so at that rate. The logic bench needs Icarus Verilog (iverilog and vvp), which CI installs when it is missing.
 `make model` writes the model's table of each corner (doc/model) and the sequencer's legality table
 (rtl/legality.svh) from the frequency bench of a sign-off run, and `python3 -m anaphix.model pick --corner tt
 --frequency 350e6` prints the ring code and divide ratio for a frequency. `make flow` runs the sequencer through
 OpenROAD, `make datasheet` writes the datasheet's tables and plots from a sign-off run, and `make changes` runs the
 running-change sweep of the whole circuit with the sequencer (about an hour of CPU a corner, outside CI).
-`bash .ci/run` is what CI runs: the tests, the layout, every sign-off configuration in signoff/ and the list of
-open items.
+`bash .ci/run` is what CI runs: the tests, the layout, every sign-off configuration in signoff/ (four runs at a time)
+and the list of open items. `make reference` times the reference deck of the CPU budget (design notes, CPU budget).
 
 ## Ports
 
@@ -126,7 +132,7 @@ q16 and run. The datasheet (doc/datasheet.rst) has every port and the control wo
 |---|---|---|---|
 | rst_n | in | vdd | Asynchronous reset of the sequencer: en low, ring code 63, /16, gap code 0 |
 | sclk, sdi, load | in | vdd | Three-wire port: a 12-bit word (en, ring code, divide, gap code) shifted in on sclk and taken with load |
-| busy, refused | out | vdd | A word is in transfer; the last word was refused (illegal, or loaded before the acknowledge) |
+| busy, refused | out | vdd | A word is being applied (until its codes are at the blocks) or the ring is stopping; the last word was refused (illegal, or loaded while busy) |
 | phit, phitb, phid, phidb | out | vt | The four phases |
 | vdd, vt, vss | supply | | Core supply, output rail, ground |
 
@@ -134,19 +140,19 @@ q16 and run. The datasheet (doc/datasheet.rst) has every port and the control wo
 
 | Folder | Contents |
 |---|---|
-| spice/ | One block a file: code_register, ring_oscillator, divider, nonoverlap, output_park, output_stage (with balance and driver), the top level anaphix and the shared gates |
+| spice/ | One block a file: code_register, ring_oscillator, divider (with its toggle stage), nonoverlap, output_park, output_stage (with balance and driver), the top level anaphix and the shared gates |
 | rtl/ | The sequencer in SystemVerilog, its legality table (generated from the model's tables), and in bench/ its testbench and reset test |
 | flow/ | The sequencer's OpenROAD flow: configuration, constraints and the timing and layout scripts |
-| layout/ | The drawing script of the output stage, the finger merge of its extracted netlist and the picture script |
-| benches/ | The plain ngspice decks: outputs, powerup and stage |
-| anaphix/ | The Python of the command benches (frequency, trim, chain, restart, changes, logic, flow), the measurements, the model, the legality table's generator, the sequencer's host for ngspice and the datasheet's generator |
-| signoff/ | anaphix.toml (benches and the project's own rows), output_stage.toml (the drawn stage), the locked limits and the open items |
+| layout/ | The drawing scripts of the ring oscillator, the divider and the output stage on their shared primitives, the finger merge of the stage's extracted netlist and the picture script |
+| benches/ | The plain ngspice decks: outputs, powerup, stage and ring |
+| anaphix/ | The Python of the command benches (frequency, trim, chain, restart, gapstep, divider, changes, logic, flow), the measurements, the model, the legality table's generator, the sequencer's host for ngspice, the datasheet's generator and the CPU budget's reference deck |
+| signoff/ | anaphix.toml (benches and the project's own rows), output_stage.toml, ring_oscillator.toml and divider.toml (the drawn blocks alone), the locked limits and the open items |
 | sweeps/ | changes.toml, the running-change sweep that runs outside CI |
 | tests/ | Tests of the measurement code, their input files (cases/) and the planted faults (faults/) |
 | doc/ | Datasheet, design review, design notes, the model with its tables, the sequencer and its flow, and the plots |
 
 ## Open items
 
-The output stage is drawn and extracted. The other blocks are schematic transistors with estimated wire loads,
-and the sequencer is RTL that ngspice runs in Icarus. Every row and part not yet met or built stands in
-`signoff/pending`, which CI prints.
+The ring oscillator, the divider and the output stage are drawn and extracted. The non-overlap generator, the code
+register and the park control are schematic transistors with estimated wire loads, and the sequencer is RTL that
+ngspice runs in Icarus. Every row and part not yet met or built stands in `signoff/pending`, which CI prints.
