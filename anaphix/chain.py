@@ -176,6 +176,22 @@ def parked_from(time, loads, level, until):
     return moment
 
 
+def judged_window(time, columns, vt, enabled, measured, fout):
+    """The last CHECKED output periods, as measured, that fit in the run, starting a quarter period before a PhiT
+    starts, so that every PhiT and PhiD starts well inside it. The chain's code runs up to 7 % above fout, and a
+    window of CHECKED periods at fout, ending with the run, took in a third PhiD that had just started as the run
+    ended; a window of CHECKED measured periods ending there cut a PhiD start 3 ps outside it. Without a measured
+    period or a PhiT start to hold on to, the window is the last CHECKED periods at fout."""
+    end = time[-1]
+    if math.isfinite(measured):
+        period = 1 / measured
+        starts = [pulse.start for pulse in waveform.pulses(time, columns["lt"], 0.1 * vt, 0.5 * vt)
+                  if pulse.start > enabled and pulse.start + (CHECKED - 0.25) * period <= end]
+        if starts:
+            return starts[-1] - 0.25 * period, starts[-1] + (CHECKED - 0.25) * period
+    return end - CHECKED / fout, end
+
+
 def measure(columns, vt, vdd, fout):
     columns = short_names(columns)
     time = columns["time"]
@@ -201,11 +217,11 @@ def measure(columns, vt, vdd, fout):
 
     found["startup_overlap_ps"] = waveform.overlap(time, columns["lt"], columns["ld"], 0.1 * vt) * 1e12
 
-    window = (end - CHECKED / fout, end)
     rises = waveform.crossings(time, columns["lt"], 0.5 * vt, "rise")
     rises = rises[rises > enabled][-4:]
     measured = (rises.size - 1) / (rises[-1] - rises[0]) if rises.size >= 2 else math.nan
     found["fout_mhz"] = measured / 1e6
+    window = judged_window(time, columns, vt, enabled, measured, fout)
     errors = tap_errors(time, columns, vdd, enabled)
     errors += int(not abs(measured / fout - 1) <= FREQUENCY_ERROR)
     errors += cycle_faults(time, columns, vt, window)

@@ -43,7 +43,9 @@ def restart_deck(code, ratio, gap_code, fout, vt, vdd, top):
     stop = moments[-1][0] + TAIL / fout
     saved = " ".join(f"v(load_{name[1:]})" for name in LOADS)
     body = f"""{chain.circuit(code, ratio, gap_code, vt, vdd, enable_source(moments, vdd), ramped=False)}
-* the time step as in the chain bench
+* The time step as in the chain bench. A 200 ps cap, with the step left to the truncation error, would have
+* spent far fewer time points while parked, but it read each start's first PhiT up to 0.6 ns later than a 20 ps
+* cap, and those delays spread over 0.4 ns at tt and 1.7 ns at slow, past the start row's tenth of a period.
 .control
 save {saved}
 tran 20p {stop:.6g}
@@ -76,13 +78,13 @@ def overlap(time, columns, vt, start):
 
 def park_time(time, columns, vt, fall, rise):
     """From en falling to the moment after which both complements stay above 90 % of vt until en rises again,
-    nan if they are not both there before it."""
+    nan if they are not both there before it. The moment is interpolated between time points."""
     inside = (time >= fall) & (time <= rise)
-    low = np.minimum(columns["ltb"], columns["ldb"])[inside] < 0.9 * vt
-    if not inside.any() or low[-1]:
+    lower = np.minimum(columns["ltb"], columns["ldb"])[inside]
+    if not inside.any() or lower[-1] <= 0.9 * vt:
         return math.nan
-    last_low = np.flatnonzero(low)
-    return float(time[inside][last_low[-1] + 1] - fall) if last_low.size else 0.0
+    rises = waveform.crossings(time[inside], lower, 0.9 * vt, "rise")
+    return float(rises[-1] - fall) if rises.size else 0.0
 
 
 def start_faults(time, columns, vt, fout, moments):

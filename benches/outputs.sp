@@ -22,8 +22,11 @@
 .param ripple={ratio > 2 ? scale*0.2n : 0}
 .csparam stop={stop}
 .csparam step={period/300}
-* a 2 ps larger gap and a 0.3 ps larger skew than a step of a third of this, at slow and 350 MHz
-.csparam largest={period/100}
+* A cap of a hundredth of the period read a 2 ps larger gap and a 0.3 ps larger skew than a third of that, at slow
+* and 350 MHz. Below 100 MHz the phases hold still for most of the period, and a thirtieth of it moved the gap,
+* edge and skew by 0.7 ps at most and the level by under 0.01 mV at tt and 30 MHz (gap codes 0 and 7), in 1 to
+* 11 % fewer iterations.
+.csparam largest={fout < 100e6 ? period/30 : period/100}
 
 vsupply vdd 0 {vdd}
 vrail vt 0 {vt}

@@ -13,9 +13,13 @@
 .param vddoff={enable + 4*period}
 .param stop={vddoff + 5n}
 .csparam stop={stop}
-* The time step follows the output period, as in the outputs deck. Against a 300th of the period, a 100th read
-* the largest gate-drain voltage 2 mV lower at ss, 1.32 V, 0 C and vt 1.2 V, in 59 % fewer time points.
+* The print step follows the output period, as in the outputs deck. Against a 300th of the period, a 100th read
+* the largest gate-drain voltage 2 mV lower at ss, 1.32 V, 0 C and vt 1.2 V, in 59 % fewer time points. It is no
+* longer the largest step: for most of the run vdd ramps or nothing moves, and the truncation error sets the step
+* wherever something switches. A 200 ps cap moved every figure by under 1 mV at tt against a 100th of the period,
+* in 35 % fewer iterations (design notes, CPU budget).
 .csparam step={period/100}
+.csparam largest=200p
 .csparam vtlevel={vt}
 
 * vt is up from the start and vdd follows; vdd is later lost while the outputs run
@@ -77,7 +81,7 @@ cphidb ldb 0 1p
 
 * lt is also nutmeg's less-than operator, so the load nodes are quoted below
 .control
-tran $&step $&stop
+tran $&step $&stop 0 $&largest
 
 * both phases above 10 % of vt
 let threshold = 0.1*vtlevel

@@ -152,6 +152,30 @@ def test_a_startup_overlap_is_measured():
     assert found["startup_overlap_ps"] == pytest.approx(230, abs=0.5)
 
 
+def truncated(columns, stop):
+    inside = columns["time"] <= stop
+    return {name: values[inside] for name, values in columns.items()}
+
+
+def test_the_judged_window_follows_the_measured_period():
+    # Judged at 240 MHz, the 250 MHz run is 4.2 % fast, within the 10 % allowed. It ends 0.15 ns after a PhiD
+    # starts at en + 52 ns, so two periods at 240 MHz (8.33 ns) before the end reach back to the PhiD at en + 44 ns
+    # as well. The judged window is two measured periods from a quarter period before the PhiT at en + 42 ns.
+    columns = truncated(whole_run(), EN + 52.15 * NS)
+    found = chain.measure(columns, VT, VDD, 240e6)
+    assert found["fout_mhz"] == pytest.approx(250, rel=1e-4)
+    assert found["errors"] == 0
+    assert found["power_mw"] == pytest.approx(1.2 + 1.4, rel=1e-6)
+
+
+def test_a_missing_pulse_in_the_judged_window_is_an_error():
+    columns = truncated(whole_run(), EN + 52.15 * NS)
+    time = columns["time"]
+    # the PhiD of en + 48 ns is left out
+    columns["load_d"] = np.where((time > EN + 47.9 * NS) & (time < EN + 50 * NS), 0.0, columns["load_d"])
+    assert chain.measure(columns, VT, VDD, 240e6)["errors"] >= 1
+
+
 def test_a_wrong_frequency_is_an_error():
     found = chain.measure(whole_run(), VT, VDD, 350e6)
     assert found["errors"] >= 1

@@ -90,6 +90,15 @@ def test_park_time_from_a_falling_en():
     assert parked == pytest.approx(expected, abs=5e-12)
 
 
+def test_park_time_between_long_time_points():
+    # the waveform of the test above at 0.25 ns time points, as a run takes them once the stage is parked
+    time = np.arange(0, 30 * NS, 0.25 * NS)
+    columns = loads(time, [1 * NS], [], 0)
+    columns["ltb"] = np.interp(time, [0, 10 * NS, 13 * NS, 16 * NS], [VT, VT, 0.5 * VT, VT])
+    parked = restart.park_time(time, columns, VT, 12 * NS, 28 * NS)
+    assert parked == pytest.approx(13 * NS + 3 * NS * (0.9 - 0.5) / 0.5 - 12 * NS, abs=1e-12)
+
+
 def test_park_time_is_nan_when_a_complement_stays_low():
     time = timebase(30 * NS)
     columns = loads(time, [], [], 0)

@@ -66,10 +66,21 @@ does not set it. The datasheet gives every row with its margin and condition.
 | Hold slack, slow and fast, 5 % derate | 0 ns or more | 0.072 ns | | routed layout | flow |
 | Routing and antenna violations | 0 | 0 | | routed layout | flow |
 
-The output stage is drawn by `layout/output_stage.py` on the kit's PCells, 150 x 58.8 um, with zero DRC errors and
-an LVS match in the same run:
+The drawn blocks are laid out on the kit's PCells by short gdstk scripts, each with zero DRC errors and an LVS match
+in the same run. The output stage (`layout/output_stage.py`, 150 x 58.8 um):
 
 ![The drawn output stage](doc/output_stage_layout.png)
+
+The ring oscillator (`layout/ring_oscillator.py`, 136.5 x 14.2 um): the fixed loop and the enable NAND at the left,
+the sixteen equal coarse elements in one row, the output tap and buffer at the right, and the trim loads in a row
+beneath the loop nodes that they load:
+
+![The drawn ring oscillator](doc/ring_oscillator_layout.png)
+
+The divider (`layout/divider.py`, 99 x 5.4 um): the first toggle stage at the left, where the ring's output comes
+in, then the ripple stages, the tap buffers, the select register and the output mux:
+
+![The drawn divider](doc/divider_layout.png)
 
 The project's own rows, for the design review's cases:
 
