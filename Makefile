@@ -42,11 +42,11 @@ signoff: layout
 	signoff run signoff/divider.toml
 
 # the model's table of each corner (doc/model) and the sequencer's legality table (rtl/legality.svh), from the
-# frequency bench's model.json of every corner of a sign-off run
+# frequency bench's model.json of every corner of a sign-off run, which LABEL names (see datasheet below)
 MODEL_RUNS ?= $(wildcard build/signoff/anaphix/spec/frequency/*/model.json)
 
 model:
-	$(PYTHON) -m anaphix.model table doc/model $(MODEL_RUNS)
+	$(PYTHON) -m anaphix.model table doc/model $(MODEL_RUNS) --label "$(LABEL)"
 	$(PYTHON) -m anaphix.legality doc/model rtl/legality.svh
 
 # running changes through the sequencer at every corner, about an hour of CPU a corner, so outside CI

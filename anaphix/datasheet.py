@@ -26,9 +26,9 @@ DPI = 100
 
 # sources that the values can't tell
 MODEL_FIGURES = {
-    "frequency.model_error_pct": "model against schematic",
+    "frequency.model_error_pct": "model against the transistors: {netlist}",
     "frequency.period_jitter_ps": "model, estimate from .noise",
-    "trim.trim_step_max": "model fitted to schematic runs",
+    "trim.trim_step_max": "model fitted to the transistors: {netlist}",
 }
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout (OpenROAD)"}
 # drawn blocks with configurations of their own beside the output stage's, whose runs sit beside the main one
@@ -298,13 +298,17 @@ class Sources:
         return MODEL_FIGURES.get(row.figure, BENCH_SOURCES.get(row.bench))
 
     def of(self, row, value):
-        if fixed := self.fixed(row):
+        fixed = self.fixed(row)
+        if fixed and "{netlist}" not in fixed:
             return fixed
         if value.netlist == "layout":
             return "extracted layout"
-        if value.netlist != "schematic":
-            raise DatasheetError(f"values.csv:{value.line}: netlist {value.netlist!r} is neither schematic nor layout")
-        return self.folder(row.bench, parse_where(value.where, self.corners).folder)
+        # a command bench's cells as the configuration gives them: its folder tells which are extracted
+        if value.netlist not in ("schematic", "configured"):
+            raise DatasheetError(f"values.csv:{value.line}: netlist {value.netlist!r} is neither schematic, "
+                                 "configured nor layout")
+        netlist = self.folder(row.bench, parse_where(value.where, self.corners).folder)
+        return fixed.format(netlist=netlist) if fixed else netlist
 
     def folder(self, bench, name):
         folder = self.run / "spec" / bench / name
@@ -473,7 +477,8 @@ def row_table(rows, values, sources, corners, title):
         name = f"{row.about} ({row.name}{', a stretch row that gates nothing' if row.stretch else ''})"
         measured = values.get(row.name, [])
         if not measured:
-            lines.append([name, limit_text(row), "not measured in this run", "", "", "", sources.fixed(row) or ""])
+            lines.append([name, limit_text(row), "not measured in this run", "", "", "",
+                          (sources.fixed(row) or "").split(":")[0]])
             continue
         first, tied = worst(row, measured)
         left = margin(row, first.value)

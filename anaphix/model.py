@@ -288,6 +288,22 @@ def read_table(path):
 
 # command line
 
+def project_path(path):
+    """path as the project names it: relative to the working folder where it lies inside it, else from its build/
+    folder on (a clean clone's run), since a generated file never names a machine path."""
+    path = Path(path)
+    if not path.is_absolute():
+        return path.as_posix()
+    try:
+        return path.relative_to(Path.cwd()).as_posix()
+    except ValueError:
+        pass
+    parts = path.parts
+    if "build" in parts:
+        return Path(*parts[parts.index("build"):]).as_posix()
+    raise ModelError(f"{path} lies outside the project and outside any build folder")
+
+
 def _table(arguments):
     models = {}
     for path in arguments.runs:
@@ -299,7 +315,8 @@ def _table(arguments):
     if missing:
         raise ModelError(f"no frequency run of corner {', '.join(missing)}")
     for corner, (model, path) in models.items():
-        write_table(model, Path(arguments.folder) / f"{corner}.csv", path)
+        source = project_path(path) + (f" of the {arguments.label}" if arguments.label else "")
+        write_table(model, Path(arguments.folder) / f"{corner}.csv", source)
         print(f"wrote {Path(arguments.folder) / f'{corner}.csv'}")
 
 
@@ -317,6 +334,7 @@ def main(argv=None):
     table = commands.add_parser("table", help="write a model table for each corner from the frequency bench's model.json")
     table.add_argument("folder")
     table.add_argument("runs", nargs="*")
+    table.add_argument("--label", help="words naming the run, such as the commit of a clean-clone CI run")
     pick = commands.add_parser("pick", help="ring code and divide ratio for a frequency")
     pick.add_argument("--corner", default="tt")
     pick.add_argument("--frequency", type=float, required=True)

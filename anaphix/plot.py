@@ -21,11 +21,14 @@ def find(source):
 
 
 def netlists(path):
-    """What the run simulated: the drawn output stage extracted where the run's netlists hold its extraction."""
+    """What the run simulated: each drawn block extracted where the run's netlists hold its extraction, the
+    others as schematics."""
     for folder in path.parents:
         found = folder / "netlists"
         if found.is_dir():
-            return "extracted output stage" if (found / "output_stage.spice").is_file() else "schematic"
+            drawn = sorted(item.name.removesuffix(".spice").replace("_", " ") for item in found.glob("*.spice")
+                           if not item.name.endswith(".schematic.spice"))
+            return ", ".join(f"extracted {name}" for name in drawn) if drawn else "schematic"
     return "netlists unknown"
 
 

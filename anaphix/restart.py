@@ -44,8 +44,8 @@ def restart_deck(code, ratio, gap_code, fout, vt, vdd, top):
     saved = " ".join(f"v(load_{name[1:]})" for name in LOADS)
     body = f"""{chain.circuit(code, ratio, gap_code, vt, vdd, enable_source(moments, vdd), ramped=False)}
 * The time step as in the chain bench. A 200 ps cap, with the step left to the truncation error, would have
-* spent far fewer time points while parked, but it read each start's first PhiT up to 0.6 ns later than a 20 ps
-* cap, and those delays spread over 0.4 ns at tt and 1.7 ns at slow, past the start row's tenth of a period.
+* spent far fewer time points while parked, but it read each start's first PhiT 0.5 to 0.9 ns later than a
+* 20 ps cap, and those delays spread over 0.4 ns at tt and 1.7 ns at slow, past the start row's tenth of a period.
 .control
 save {saved}
 tran 20p {stop:.6g}

@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while building the design, with its cause and the fix that went in. Figures are from
-the schematic with estimated wire loads, at the corner named, from runs outside CI unless a bench is named. Where
-a figure comes from the extracted output stage, the entry says so.
+runs outside CI at the corner named unless a bench's CI run is named. An entry written before a block was drawn
+uses that block's schematic with estimated wire loads; where a figure comes from an extracted block, the entry
+says so, and the entries on the chain's window and the CPU budget come from the sign-off's own decks, with the
+ring, the divider and the output stage extracted.
 
 Ring oscillator
 ---------------
@@ -325,6 +327,19 @@ Codes from the model's table
    sign-off run with the schematic ring's tables chose code 10 at typical and read 387 MHz, and the chain's error
    count flagged it, as it should, until the tables were made again from the extracted ring.
 
+Chain counted pulses in two periods at fout
+   The chain judged its last two output periods as the last 2/fout of the run. Its ring code is the slowest at
+   or above fout, so the output runs up to 7 % fast and that window holds up to 2.14 periods. A reference run of
+   the chain at typical, 350 MHz and vt 1.2 V with a 5 ps step and trtol 1 (outside CI) read 362.6 MHz, and its
+   window took in a third PhiD that had started 0.19 ns before the run ended: one error on a working circuit.
+   The runs at the 20 ps step read the ring 0.9 % slow and passed because no start fell there. Two measured
+   periods ending with the run then cut a PhiD start 3 ps outside the window, as the two phases are not exactly
+   periodic while the coupled gates settle. The window is now two measured periods from a quarter period before
+   a PhiT start, so every PhiT and PhiD start lies well inside it, and the power is averaged over whole periods.
+   At the 20 ps step the power then reads 3.728 mW against 3.747 mW at the 5 ps reference, where the window at
+   fout had read 3.744 and 3.879 mW. The tests judge a waveform 4 % slower than it runs that ends just after a
+   PhiD start, which the old window read as an error, and the same with a PhiD left out, which it did not.
+
 Running changes cost too much for CI
    A code change while the ring runs reaches the ring only after the request has crossed into the q16 domain and
    the sequencer has stepped, so one change takes three to four q16 cycles, 130 to 280 ns at code 31. The
@@ -612,26 +627,115 @@ CPU budget
 CI's CPU time (user plus sys) is held to half of the first cut's 376 CPU-minutes, scaled by the reference deck
 on the machine at hand. The reference deck is the frequency bench's ring at code 63, slow corner, as the first cut
 wrote it (17.5 ns with a 5 ps step), on one otherwise idle core with one thread. It took 57 s on the machine that
-measured 376 CPU-minutes, so the budget is 188 x (reference time here) / 57 s.
+measured 376 CPU-minutes, so the budget is 188 x (reference time here) / 57 s, or 3.30 CPU-minutes of CI for
+every second of the reference deck. No single command may take more than 15 minutes.
 
-The last clean-clone CI run, of commit e3533de (``time bash .ci/run``), took 26.2 minutes on 8 cores and 182.6
-CPU-minutes (181.5 user, 1.1 sys), with SIGNOFF PASS for both configurations. The run before it, of commit 7dc89d7
-with the same benches, took 23.2 minutes and 158.3 CPU-minutes, so the figure moves by about 15 % from run to run
-here. Two niced simulations of the changes sweep ran beside both.
+The budget is not met, after four recorded attempts, and stands on the list of open items as ci_cpu. The
+attempts:
 
-The budget recorded here before was 172 CPU-minutes, from six timings of the reference deck of 47.0 to 55.3 s.
-Those were taken while a dozen other decks ran, and they were too long. Timed again on this machine with at most
-two other simulations running, the reference deck took 26.1, 27.8, 28.1, 30.4, 33.5 and 37.7 s (median 29 s), and
-34 to 40 s while CI ran. By the median the budget here is 188 x 29 / 57 = 96 CPU-minutes, and the two CI runs
-above take 1.65 and 1.9 times that. The landing before this one (165 CPU-minutes) was over it too. On a machine with two cores
-of half this speed, CI would take 160 to 180 minutes against its 120, so the budget is missed and stands on the
-list of open items.
+#. Second milestone: 165 CPU-minutes against a budget of 172 that came from reference timings taken while a dozen
+   decks ran. Timed again later, the reference deck gave a budget of about 96 here, so that run was over too.
+#. Third milestone: 182.6 and 158.3 CPU-minutes in two clean-clone runs, 1.65 and 1.9 times the budget.
+#. The drawn ring and divider: 83.7 CPU-minutes with the reference deck at 16.0 s on the machine of that run, 1.6
+   times its budget of 53 (one clean-clone run, Design review of the architecture, "Review of the drawn ring and
+   divider and the repairs of R19 to R23").
+#. This one: the clean-clone CI run of commit c999739 (``/usr/bin/time bash .ci/run``, with an empty HOME) took
+   23.7 minutes on 8 cores and 87.1 CPU-minutes (86.2 user, 0.9 sys), with SIGNOFF PASS for all four
+   configurations. The reference deck, timed after it on the idle machine (``make reference``), took 17.3, 16.5
+   and 18.7 s, and 17.4, 18.3 and 16.1 s before the run, so the budget here is 188 x 17.3 / 57 = 57 CPU-minutes
+   and CI takes 1.52 times that. The longest command was the restart bench at fast, 3.9 minutes.
 
-What this milestone added: the sequencer in the whole circuit (the code register, the drivers and the XSPICE
-time points), the trim bench and its fault, the logic bench and its fault, the flow (2.5 CPU-minutes), and the
-model's gap and noise runs in the frequency bench. What it took away: the ring searches of the chain and restart
-benches (codes from the model's table), the kit load of 64 ring runs per corner (the frequency bench runs its
-codes in 15 sessions), and a 40 ps step cap in the chain. The largest parts are the frequency bench (64 ring runs
-at each corner at a step that follows the gate delay), the outputs bench (129 runs, 40 of them the gap row's
-mismatch samples) and the whole circuit (12 runs). Next to cut: the whole circuit at 60 MHz, which carries most
-of its time points, and the outputs bench's level runs, which could judge the 30 MHz levels over a shorter window.
+The time of each run, from the first to the last file written in its folder, summed by bench (each run is one
+ngspice process with one thread, so these are CPU-minutes within a few per cent):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - What one run is
+   * - chain
+     - 12
+     - 26.5
+     - the whole circuit, 44 ns at 350 MHz and 133 ns at 60 MHz, 1365 PSP devices; a 60 MHz run 2.7 to 3.6 minutes
+   * - outputs
+     - 129
+     - 23.4
+     - the generator, the park control and the extracted stage, 551 PSP devices, 11 ns at 350 MHz and 77 ns at 30 MHz
+   * - restart
+     - 3
+     - 10.7
+     - the whole circuit without the sequencer, 128 ns, 3.3 to 3.9 minutes
+   * - frequency
+     - 3
+     - 9.2
+     - 64 ring codes in 15 sessions, the model's gap run and its noise run
+   * - gapstep
+     - 3
+     - 7.0
+     - the divider, the code register, the generator and the stage, 93 ns
+   * - powerup
+     - 12
+     - 2.8
+     - the generator, the park control and the stage, 43 ns
+   * - flow
+     - 1
+     - 2.4
+     - the sequencer through OpenROAD
+   * - divider, ring, stage, trim, logic
+     - 22
+     - 2.6
+     - the drawn blocks alone, the trim codes, the logic bench
+   * - rest
+     -
+     - 2.5
+     - tests, drawing and extraction, DRC and LVS of three blocks in two configurations each, the three faults
+
+What this attempt changed and what it tried. Each trial ran on copies of the sign-off's own decks, at tt unless
+named, and is compared by ngspice's count of Newton iterations (``rusage``), since the CPU time of one run moved by
+up to 20 % with the load on the machine.
+
+- Taken: the power-up deck leaves its step to the truncation error with a 200 ps cap, where a hundredth of the
+  period (28.6 ps) had been both the print step and the cap. Its iterations fell by 35 % (6694 to 4330), and its
+  bench's CPU time from 181 to 118 s at tt, with every figure within 1 mV.
+- Taken: the outputs deck below 100 MHz caps its step at a thirtieth of the period in place of a hundredth, 11 %
+  fewer iterations at 30 MHz and gap code 0, 1 % at gap code 7 (deck comment).
+- Taken: the gap step bench's ring stand-in is a sine squared by its two inverters in place of a pulse, whose
+  corners were breakpoints: 17 % fewer time points (4997 to 4161).
+- Tried on the chain, 350 MHz, vt 1.2 V, against the CI deck (9089 iterations, 359.4 MHz, 3.728 mW) and a 5 ps,
+  trtol 1 reference (24883 iterations, 362.6 MHz, 3.747 mW): a 30 ps cap, 19 % fewer iterations but 1.7 % slow;
+  no cap with trtol 1 or 2, 31 % more or as many; no cap with chgtol 1e-15, 3e-16 or 1e-16 (so that the
+  truncation error sees the small nodes), as many, 21 % or 46 % more; gear, 20 % more; abstol 1e-10, 6 % fewer;
+  reltol 2e-3, 11 % fewer with the power 1.1 % lower. The ring runs through the whole window, so the step that
+  its period needs sets the cost, and only the 20 ns vdd ramp could take longer steps. The same 60 MHz deck with
+  sources in place of the sequencer took 22135 iterations against 22181, so the XSPICE part costs none.
+- Tried on the chain at 60 MHz, vt 0.7 V (30 ps: 22181 iterations, 60.38 MHz; 10 ps, trtol 1: 61.55 MHz, as the
+  model predicts): 45 ps read 58.76 MHz (4.5 % slow) in 19 % fewer iterations, 60 ps 56.37 MHz (8.4 % slow) in 27 %
+  fewer, and 40 ps with abstol 1e-10 59.36 MHz, below the frequency that the code was chosen for.
+- Tried on the restart bench (22682 iterations at tt and 20930 at slow with its 20 ps cap): a 200 ps cap took
+  13259 iterations, 42 % fewer, as the parked stretches need none, but each start's first PhiT came 0.5 to
+  0.9 ns later and the delays spread over 0.4 ns at tt and 1.7 ns at slow, where four starts failed the row. A
+  50 ps cap moved them 0.23 ns. With chgtol 1e-15 and the 200 ps cap the delays held within 30 ps, in 2 % fewer
+  iterations at tt and 14 % at slow. None of these was taken.
+- Tried on the outputs deck, 350 MHz, vt 0.7 V (gear, 3140 iterations; gap 212.0 ps and skew 6.99 ps against
+  208.1 and 6.18 ps with a 2 ps step and reltol 1e-4): trap, 28 % fewer iterations and closer at 350 MHz, but at
+  30 MHz, /16 and gap code 7 it rang (edge 155.8 ps against 95.5, level error 0.84 mV against 0.09); clocks from
+  smooth behavioural sources with no breakpoints, as many; no cap, 3 % fewer but more steps rejected; reltol
+  2e-3, 22 % fewer with the skew 8.79 ps; noopiter, 1.6 % fewer. ``.option bypass`` changes nothing for the
+  kit's OSDI devices.
+- Where the time goes: under perf, 66 % of the reference deck's time is in the PSP model's evaluation
+  (psp103.osdi) and 17 % in libm, and in the chain 58 % and 14 %. A run costs its time points times 3.5 to 4.5
+  Newton iterations times its PSP devices, whatever they do: the whole circuit has 1365 (the generator 416, the
+  ring 352, the code register 228, the divider 184, the park control 68, the stage 67 and the sequencer's 25
+  output drivers 50), the outputs deck 551. Each outputs run also spends 2.3 s on loading and expanding its
+  netlist and on its operating point, against 0.15 s for the kit alone, because the kit's MOS subcircuit
+  includes its parameter file inside every instance.
+
+What would close the budget: the rows, conditions, corners and samples stay, and the judged windows are as short
+as they judge (five cycles after en, two judged periods at 350 MHz, one at 30 MHz, 20 ns off between restarts). The
+cut then has to come from the devices simulated: the generator is three quarters of the outputs deck and the
+generator and code register almost half of the whole circuit, and both are drawn in a later milestone, where a
+leaner generator would shorten the outputs, power-up, gap step, restart and chain benches alike. The restart
+bench could also be split at its parked stretches into runs that start from the saved node voltages (about 4
+CPU-minutes).

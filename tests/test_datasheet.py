@@ -237,13 +237,16 @@ def test_sources_tell_schematic_extracted_and_model(tmp_path):
     assert sources.of(row, value("x", "tt vt=0.7", 0.0)) == "schematic, extracted output stage, sequencer RTL"
     assert sources.of(row, value("x", "tt vt=0.7", 0.0, "layout")) == "extracted layout"
     row = Row("x", "x", "frequency.model_error_pct", None, 5, "%", False, False)
-    assert sources.of(row, value("x", "tt", 0.3)) == "model against schematic"
+    assert sources.of(row, value("x", "tt", 0.3)) == "model against the transistors: schematic"
+    # a command bench's cells as configured, told by its folder like a schematic run
+    row = Row("x", "x", "chain.errors", None, 0, "", False, False)
+    assert sources.of(row, value("x", "tt vt=0.7", 0.0, "configured")) == "schematic, extracted output stage, sequencer RTL"
 
 
 def test_unknown_netlist_or_missing_cells_fail(tmp_path):
     sources = source_run(tmp_path)
     row = Row("x", "x", "outputs.edge_max_ps", None, 1, "ps", False, False)
-    with pytest.raises(DatasheetError, match="neither schematic nor layout"):
+    with pytest.raises(DatasheetError, match="neither schematic, configured nor layout"):
         sources.of(row, value("x", "tt vt=0.7", 1.0, "magic"))
     with pytest.raises(DatasheetError, match="cells.spice: no such file"):
         sources.of(row, value("x", "tt vt=1.2", 1.0))
@@ -324,7 +327,7 @@ def test_datasheet_from_a_small_run(tmp_path):
     assert "   * - Ring, highest frequency (ring_top)\n     - 960 MHz or more\n     - 790 MHz\n" in rows
     assert "**missed by 170 MHz**" in rows
     assert "     - 164 ps\n     - 85.5 ps\n     - slow\n     - 350 MHz, 85 C, vt 0.7 V\n" in rows
-    assert "not measured in this run" in rows and "model against schematic" in rows
+    assert "not measured in this run" in rows and "model against the transistors\n" in rows
     assert "**missed by 139 ps**" in (out / "own_rows.rst").read_text()
     assert "extracted layout" in (out / "stage_rows.rst").read_text()
     assert "SIGNOFF OPEN" in (out / "run.rst").read_text()

@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -243,10 +244,33 @@ def test_table_needs_every_corner(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
-def test_table_writes_each_corner(tmp_path):
+def test_table_writes_each_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
     paths = []
     for corner in model.CORNERS:
         paths.append(tmp_path / f"{corner}.json")
         paths[-1].write_text(json.dumps({"model": example().to_dict() | {"corner": corner}}))
     assert model.main(["table", str(tmp_path / "out"), *map(str, paths)]) == 0
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["fast.csv", "slow.csv", "tt.csv"]
+
+
+def test_table_names_its_run_inside_the_project(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    paths = []
+    for corner in model.CORNERS:
+        path = tmp_path / "clone" / "build" / "signoff" / corner / "model.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps({"model": example().to_dict() | {"corner": corner}}))
+        paths.append(str(path))
+    assert model.main(["table", "out", *paths, "--label", "CI run of commit abc1234"]) == 0
+    first = (tmp_path / "out" / "tt.csv").read_text().splitlines()[0]
+    assert "from clone/build/signoff/tt/model.json of the CI run of commit abc1234;" in first
+    assert str(tmp_path) not in first
+
+
+def test_a_run_outside_the_project_and_any_build_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert model.project_path(tmp_path / "build" / "a.json") == "build/a.json"
+    assert model.project_path(tmp_path.parent / "clone" / "build" / "a.json") == "build/a.json"
+    with pytest.raises(model.ModelError):
+        model.project_path(Path("/nowhere") / "run" / "model.json")

@@ -13,6 +13,13 @@ def test_the_title_names_the_extracted_stage(tmp_path):
     assert plot.netlists(run_folder(tmp_path, "output_stage.spice")) == "extracted output stage"
 
 
+def test_the_title_names_every_extracted_block(tmp_path):
+    folder = run_folder(tmp_path, "ring_oscillator.spice")
+    (tmp_path / "netlists" / "divider.spice").write_text("* netlist\n")
+    (tmp_path / "netlists" / "nonoverlap.schematic.spice").write_text("* netlist\n")
+    assert plot.netlists(folder) == "extracted divider, extracted ring oscillator"
+
+
 def test_the_title_names_the_schematic(tmp_path):
     assert plot.netlists(run_folder(tmp_path, "output_stage.schematic.spice")) == "schematic"
 

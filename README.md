@@ -30,41 +30,47 @@ a new gap code from one delay path to the other so that both gaps of a period us
 
 ## Results
 
-Every figure below comes from the clean-clone CI run, `bash .ci/run`, of commit e3533de: its sign-off of
-signoff/anaphix.toml and signoff/output_stage.toml, which both ended in SIGNOFF PASS. The output stage is simulated
-from its drawn and extracted layout (wiring capacitance, fingers merged per device) in every bench that contains
-it. The ring, the divider, the non-overlap generator, the code register and the park control are simulated from
-their schematics with estimated wire loads, and the sequencer runs as RTL in Icarus beside them in the whole
-circuit. The worst value over the row's corners, conditions and samples is given. The corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 0 C, passives bcs), and vt is 1.2 V where a row
-does not set it. The datasheet gives every row with its margin and condition.
+Every figure below comes from the clean-clone CI run, `bash .ci/run`, of commit c999739: its sign-off of the four
+configurations in signoff/, each of which ended in SIGNOFF PASS. The ring oscillator, the divider and the output
+stage are simulated from their drawn and extracted layouts (wiring capacitance; the stage's fingers merged per
+device) in every bench that contains them. The non-overlap generator, the code register and the park control are
+simulated from their schematics with estimated wire loads, and the sequencer runs as RTL in Icarus beside them in
+the whole circuit. The Netlist column names the extracted blocks of each row's bench. The worst value over the
+row's corners, conditions and samples is given. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
+passives wcs) and fast (ff, 1.32 V, 0 C, passives bcs), and vt is 1.2 V where a row does not set it. The
+datasheet gives every row with its margin and condition.
 
 | Row | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Ring, highest frequency, typical | 960 MHz or more | 1266 MHz | tt | schematic | frequency |
-| Ring, lowest frequency, typical | 320 MHz or less | 215 MHz | tt | schematic | frequency |
-| Ring, highest frequency, slow | 700 MHz or more | 790 MHz | slow | schematic | frequency |
-| Ring, lowest frequency, fast | 480 MHz or less | 315 MHz | fast | schematic | frequency |
-| Highest output frequency | 350 MHz or more | 395 MHz | slow | schematic | frequency |
-| Lowest output frequency | 30 MHz or less | 19.7 MHz | fast | schematic | frequency |
-| Largest step, 30 to 350 MHz | 20 % or less | 7.5 % | slow | schematic | frequency |
-| Codes that do not slow down | 0 | 0 | every corner | schematic | frequency |
-| Gap at 350 MHz, gap code 0, 10 % of vt, 40 mismatch samples | 60 ps or more | 300 ps | slow, 0 C, vt 0.7 V | extracted stage | outputs |
-| High level before each phase ends, vt 0.7 to 1.2 V | within 25 mV | 0.47 mV | slow, 350 MHz, vt 0.7 V | extracted stage | outputs |
+| Ring, highest frequency, typical | 960 MHz or more | 1280 MHz | tt | extracted ring | frequency |
+| Ring, lowest frequency, typical | 320 MHz or less | 253 MHz | tt | extracted ring | frequency |
+| Ring, highest frequency, slow | 700 MHz or more | 787 MHz | slow | extracted ring | frequency |
+| Ring, lowest frequency, fast | 480 MHz or less | 373 MHz | fast | extracted ring | frequency |
+| Highest output frequency | 350 MHz or more | 394 MHz | slow | extracted ring | frequency |
+| Lowest output frequency | 30 MHz or less | 23.3 MHz | fast | extracted ring | frequency |
+| Largest step, 30 to 350 MHz | 20 % or less | 7.24 % | slow | extracted ring | frequency |
+| Codes that do not slow down | 0 | 0 | every corner | extracted ring | frequency |
+| Gap at 350 MHz, gap code 0, 10 % of vt, 40 mismatch samples | 60 ps or more | 301 ps | slow, 0 C, vt 0.7 V | extracted stage | outputs |
+| High level before each phase ends, vt 0.7 to 1.2 V | within 25 mV | 0.47 mV | slow, 350 MHz, vt 0.8 V | extracted stage | outputs |
 | Edge, 10 to 90 %, 350 MHz | 250 ps or less | 164 ps | slow, 85 C, vt 0.7 V | extracted stage | outputs |
-| Complement skew at 50 % | 40 ps or less | 10.6 ps | slow, 30 MHz, vt 1.2 V | extracted stage | outputs |
-| Complement skew at 50 %, output stage alone | 40 ps or less | 14.4 ps | slow, 350 MHz, vt 0.7 V | extracted | stage |
-| Core plus vt power, 350 MHz | 7 mW or less | 3.39 mW | tt, vt 1.2 V | extracted stage, sequencer RTL | chain |
-| Whole circuit, errors, typical and every corner | 0 | 0 | every corner, 60 and 350 MHz | extracted stage, sequencer RTL | chain |
-| Output cycles from en to settled | 4 or less | 1 | every corner | extracted stage, sequencer RTL | chain |
-| Overlap from power-up to settling | 0 ps | 0 ps | every corner | extracted stage, sequencer RTL | chain |
-| Model frequency against transistors, every code and ratio | 5 % or less | 0.27 % | slow | model against schematic | frequency |
+| Complement skew at 50 % | 40 ps or less | 11.0 ps | slow, 30 MHz, vt 1.2 V | extracted stage | outputs |
+| Complement skew at 50 %, output stage alone | 40 ps or less | 14.4 ps | slow, 350 MHz, vt 0.7 V | extracted stage | stage |
+| Core plus vt power, 350 MHz | 7 mW or less | 3.73 mW | tt, vt 1.2 V | extracted ring, divider and stage, sequencer RTL | chain |
+| Whole circuit, errors, typical and every corner | 0 | 0 | every corner, 60 and 350 MHz | extracted ring, divider and stage, sequencer RTL | chain |
+| Output cycles from en to settled | 4 or less | 1 | every corner | extracted ring, divider and stage, sequencer RTL | chain |
+| Overlap from power-up to settling | 0 ps | 0 ps | every corner | extracted ring, divider and stage, sequencer RTL | chain |
+| Model frequency against transistors, every code and ratio | 5 % or less | 0.26 % | slow | model against the extracted ring | frequency |
 | Period jitter at 350 MHz (stretch), estimate from .noise | 2 ps rms or less | 0.36 ps | slow | model | frequency |
 | Sequencer bench failures | 0 | 0 | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic |
-| Setup slack, slow and fast, 5 % derate | 0 ns or more | 1.675 ns | | routed layout | flow |
-| Hold slack, slow and fast, 5 % derate | 0 ns or more | 0.072 ns | | routed layout | flow |
+| Setup slack, slow and fast, 5 % derate | 0 ns or more | 1.40 ns | | routed layout | flow |
+| Hold slack, slow and fast, 5 % derate | 0 ns or more | 0.071 ns | | routed layout | flow |
 | Routing and antenna violations | 0 | 0 | | routed layout | flow |
+
+The drawn ring and divider alone, in their own configurations with DRC and LVS of their layouts: the ring at code
+0 reached 1280 MHz at tt and 787 MHz at slow, and at code 63 254 MHz at tt and 373 MHz at fast (bench ring,
+loaded by the divider's first stage); the divider counted every tap and clkout at every divide setting with 0
+errors at every corner, with clk 10 % above the ring's top (bench divider).
 
 The drawn blocks are laid out on the kit's PCells by short gdstk scripts, each with zero DRC errors and an LVS match
 in the same run. The output stage (`layout/output_stage.py`, 150 x 58.8 um):
@@ -86,26 +92,28 @@ The project's own rows, for the design review's cases:
 
 | Row | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Overlap with vt up and vdd at 0, and vdd removed while running | 0 ps | 0 ps | slow and fast, 0 and 85 C | extracted stage | powerup |
-| Gate-source voltage of the output devices, every pg preset to vt | 1.45 V or less | 1.35 V | fast, 0 C, vt 0.7 V | extracted stage | powerup |
-| Gate-drain voltage of the output devices | 1.45 V or less | 1.41 V | slow, 0 C, vt 1.2 V | extracted stage | powerup |
-| Complements at 90 % of vt after vdd, en low | 5 ns or less | 1.41 ns | slow, 60 MHz, vt 0.7 V | extracted stage, sequencer RTL | chain |
-| Overlap through four stops and starts at 350 MHz | 0 ps | 0 ps | every corner, vt 0.7 V | extracted stage | restart |
-| Runts through four stops and starts | 0 | 0 | every corner, vt 0.7 V | extracted stage | restart |
-| Complements at 90 % of vt after en falls | 5 ns or less | 2.28 ns | slow, vt 0.7 V | extracted stage | restart |
-| Faults after each restart | 0 | 0 | every corner, vt 0.7 V | extracted stage | restart |
-| Gap at 350 MHz, gap code 0, vt 0.7 V, no mismatch | 60 ps or more | 144 ps | fast | extracted stage | outputs |
+| Overlap with vt up and vdd at 0, and vdd removed while running | 0 ps | 0 ps | slow and fast, 0 and 85 C; ss at 1.32 V | extracted stage | powerup |
+| Gate-source voltage of the output devices, every pg preset to vt | 1.45 V or less | 1.35 V | fast, 0 C, vt 1.2 V | extracted stage | powerup |
+| Gate-drain voltage of the output devices | 1.45 V or less | 1.35 V | fast, 0 C, vt 1.2 V | extracted stage | powerup |
+| Gate-source and gate-drain voltages, ss at 1.32 V, 20 ns vdd ramp | 1.45 V or less | 1.36 V | slow, 1.32 V, 0 C, vt 0.7 V | extracted stage | powerup |
+| Complements at 90 % of vt after vdd, en low | 5 ns or less | 0 ns (parked before vdd reaches 90 %) | every corner | extracted ring, divider and stage, sequencer RTL | chain |
+| Overlap through four stops and starts at 350 MHz | 0 ps | 0 ps | every corner, vt 0.7 V | extracted ring, divider and stage | restart |
+| Runts through four stops and starts | 0 | 0 | every corner, vt 0.7 V | extracted ring, divider and stage | restart |
+| Complements at 90 % of vt after en falls | 5 ns or less | 2.49 ns | slow, vt 0.7 V | extracted ring, divider and stage | restart |
+| Faults after each restart | 0 | 0 | every corner, vt 0.7 V | extracted ring, divider and stage | restart |
+| Gap at 350 MHz, gap code 0, vt 0.7 V, no mismatch | 60 ps or more | 146 ps | fast | extracted stage | outputs |
 | Overlap at 350 MHz, gap codes 0 to 5 | 0 ps | 0 ps | every corner | extracted stage | outputs |
 | Periods without one pulse per phase, 350 MHz, gap codes 0 to 2 | 0 | 0 | every corner | extracted stage | outputs |
 | Overlap and pulses at 30 MHz, /16, gap codes 6 and 7 | 0 | 0 | every corner | extracted stage | outputs |
-| Divider at ring code 0 | 0 errors | 0 | every corner | schematic | frequency |
-| Largest step between ring codes 0 to 4, fraction of one element | 0.4 or less | 0.279 | fast | model fitted to schematic runs | trim |
+| Pulses and overlap while the gap code steps between 3 and 4, bits skewed, 150 MHz, /4 | 0 | 0 | every corner | extracted divider and stage | gapstep |
+| Divider's first stage at ring code 0 | 0 errors | 0 | every corner | extracted ring, the stage from its schematic | frequency |
+| Largest step between ring codes 0 to 4, fraction of one element | 0.4 or less | 0.32 | slow | model fitted to the extracted ring | trim |
 
 The running-change sweep (sweeps/changes.toml, outside CI) is in the design notes.
 
 The whole circuit at typical, 350 MHz and vt 1.2 V, from power-up through the park state, the sequencer's first
-word and en (the main job, `make main`, with the extracted output stage; this picture is from the chain bench's
-run of that condition in the CI run above):
+word and en (the main job, `make main`, with the extracted ring, divider and output stage; this picture is from the
+chain bench's run of that condition in the CI run above):
 
 ![The four phases at the loads](doc/phases_350mhz_tt.png)
 
