@@ -108,9 +108,9 @@ def chain_deck(code, ratio, gap_code, fout, vt, vdd, top):
                       *(f"v(load_{name[1:]})" for name in LOADS), "i(vvdd)", "i(vvt)"])
     body = f"""{circuit(code, ratio, gap_code, vt, vdd)}
 * ngspice tightens trtol from 7 to 1 in a deck with XSPICE devices, which took 1.5 to 1.8 times the time points
-* here. With trtol at 7 and the step capped at 20 ps, the output at typical, vt 1.2 V and 350 MHz read 340.5 MHz
-* and 3.42 mW against 341.3 MHz and 3.39 mW with trtol at 1 and a 40 ps cap, in 19 % fewer time points, and the
-* same within 0.05 % at 60 MHz. trtol at 7 with the 40 ps cap read 1.3 % slow and 5.7 % high.
+* here, so it is set back to 7 and the step capped. With the drawn ring extracted, at typical and vt 1.2 V, the
+* 20 ps cap read 359.4 MHz and 3.728 mW at 350 MHz against 362.6 MHz and 3.747 mW with a 5 ps cap and trtol 1,
+* and the 30 ps cap of the low range read 60.38 MHz at 60 MHz (vt 0.7 V) against 61.55 MHz with 10 ps.
 .control
 save {saved}
 set xtrtol=7

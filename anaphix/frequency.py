@@ -30,7 +30,7 @@ JITTER_AT = 350e6
 
 
 # The codes run one session at a time, so that the sign-off's own count of parallel runs sets the load on the
-# machine: beyond four runs at once every run takes about a quarter more CPU time here.
+# machine.
 WORKERS = 1
 
 

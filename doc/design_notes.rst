@@ -643,7 +643,11 @@ attempts:
    23.7 minutes on 8 cores and 87.1 CPU-minutes (86.2 user, 0.9 sys), with SIGNOFF PASS for all four
    configurations. The reference deck, timed after it on the idle machine (``make reference``), took 17.3, 16.5
    and 18.7 s, and 17.4, 18.3 and 16.1 s before the run, so the budget here is 188 x 17.3 / 57 = 57 CPU-minutes
-   and CI takes 1.52 times that. The longest command was the restart bench at fast, 3.9 minutes.
+   and CI takes 1.52 times that. The longest command was the restart bench at fast, 3.9 minutes. A second
+   clean-clone run, of commit d12365a with a copy of the shared folder beside it (``time bash .ci/run``), was
+   green in 26.3 minutes and took 97.8 CPU-minutes (96.8 user, 1.0 sys). The reference deck, timed eight times
+   after it, took 18.6 to 27.3 s (median 21.7 s), as the machine's speed moved within the hour, so that run is
+   1.37 times its budget by the median and 1.71 times by the 17.3 s of the hour before.
 
 The time of each run, from the first to the last file written in its folder, summed by bench (each run is one
 ngspice process with one thread, so these are CPU-minutes within a few per cent):
@@ -731,6 +735,9 @@ up to 20 % with the load on the machine.
   output drivers 50), the outputs deck 551. Each outputs run also spends 2.3 s on loading and expanding its
   netlist and on its operating point, against 0.15 s for the kit alone, because the kit's MOS subcircuit
   includes its parameter file inside every instance.
+- CI runs four sign-off runs at a time. On this machine one, two, four and six copies of the reference deck at
+  once took 16.3, 16.9 to 17.4, 16.3 to 18.2 and 16.4 to 18.8 s each, so running four at a time costs little
+  CPU time; an earlier machine had read about a quarter more beyond four.
 
 What would close the budget: the rows, conditions, corners and samples stay, and the judged windows are as short
 as they judge (five cycles after en, two judged periods at 350 MHz, one at 30 MHz, 20 ns off between restarts). The

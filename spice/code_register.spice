@@ -43,7 +43,8 @@ xtrim2 dtrim2 open openb trim2 trimb2 vdd vss latch wn=0.36u wp=0.5u
 xtrim3 dtrim3 open openb trim3 trimb3 vdd vss latch wn=0.36u wp=0.5u
 
 * The gap code takes the same window, so its bits never reach the non-overlap
-* generator while they move. Each drives three minimum latch inputs.
+* generator while they move. Each drives one minimum latch input there, the
+* generator's hold latch.
 xgap0 dgap0 open openb gap0 gapb0 vdd vss latch wn=0.36u wp=0.5u
 xgap1 dgap1 open openb gap1 gapb1 vdd vss latch wn=0.36u wp=0.5u
 xgap2 dgap2 open openb gap2 gapb2 vdd vss latch wn=0.36u wp=0.5u
