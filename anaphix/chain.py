@@ -19,7 +19,7 @@ CHECKED = 2                      # last cycles that the error count judges
 LEVEL_ERROR = 25e-3              # V, the specification's high-level limit, used for lows too
 FREQUENCY_ERROR = 0.10           # half the specification's 20 % step
 LONG_GAP_BELOW = 100e6           # the low range uses a long gap tap
-LONG_GAP = 6                     # two ring periods, timed by q2
+LONG_GAP = 6                     # long tap timed by q2, two ring periods less the divider's delay from q2 to clk
 PARKED = 0.9                     # share of vt that the complement loads hold while parked
 TAPS = {"q2": 2, "q4": 4, "q8": 8, "q16": 16}
 MODEL_TABLES = "doc/model"        # the model's code tables, as a user picks a code
@@ -44,8 +44,8 @@ def idle_state(generator, gap_code, stage):
 
 def smallest_ratio(gap_code):
     """The smallest divide ratio at which gap_code is legal, that is a gap of at most a quarter of the output
-    period. The long gap codes 6 and 7 last 2 and 4 ring periods. The short taps are taken as legal from /2, which
-    holds for code 0."""
+    period. The long gap codes 6 and 7 last at most 2 and 4 ring periods (less the divider's delay from q2 to clk).
+    The short taps are taken as legal from /2, which holds for code 0."""
     return max(codes.RATIOS[0], 4 * {6: 2, 7: 4}.get(gap_code, 0))
 
 

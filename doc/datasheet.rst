@@ -90,8 +90,10 @@ Control word
      - 00 /2, 01 /4, 10 /8, 11 /16
    * - 2:0
      - gap
-     - 0 (shortest) to 5 select inverter taps of the non-overlap generator. 6 and 7 are long taps of two and
-       four ring periods, for the low range.
+     - 0 (shortest) to 5 select inverter taps of the non-overlap generator. 6 and 7 are long taps for the low
+       range, which count q2 edges from the end of the phase. They come out shorter than two and four ring
+       periods by the divider's delay from q2 to clk, so near the ring's top at /8 code 6 can be shorter than
+       code 5.
 
 Ports of the sequencer
 ~~~~~~~~~~~~~~~~~~~~~~

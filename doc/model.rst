@@ -19,11 +19,18 @@ lag2 of the fixed loop, which no coarse step touches, so the two parts add::
 
 A gap at the loads (from one phase falling through 10 % of vt to the other rising through it) is the non-overlap
 generator's tap delay D(g), taken between the phases' 50 % crossings at pt and pd, plus the output stage's
-offset E. The long taps are timed by q2 and last two and four ring periods::
+offset E. The long taps count q2 edges from the end of the phase, and the model takes them as two and four ring
+periods::
 
    gap(g) = D(g) + E                                       g = 0 to 5
    gap(6) = 2 T(code) + E
    gap(7) = 4 T(code) + E
+
+In the circuit the phase ends on a clk edge that the divider makes later than the q2 edge behind it, so gaps 6 and
+7 come out shorter than two and four ring periods by the divider's delay from q2 to clk. gap(6) and gap(7), and so
+the tables' gap6_ps and gap7_ps columns, leave that delay out and read long, and near the ring's top at /8 gap code
+6 can be shorter than code 5 in the circuit. The gap run (Where the parameters come from) drives q2 and clk from
+one source and measures codes 0 to 5 only, so it does not see the delay.
 
 Period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent
 in transient. We bias a ring stage at its switching threshold with its own load, integrate its output noise
@@ -143,13 +150,11 @@ Tables and picking a code
 ``make model`` writes doc/model/tt.csv, slow.csv and fast.csv from the frequency bench's model.json of each corner
 of a sign-off run (MODEL_RUNS names other runs), and then rtl/legality.svh. Each row holds a code and ratio with
 its frequency in MHz, the gap of every gap code in ps and the jitter in ps rms. The committed tables come from the
-frequency bench of the clean-clone CI run of commit 7dc89d7. That run came after the phase NANDs of the
-non-overlap generator were coupled directly (design notes), which lengthened every gap at the loads by 20 to
-60 ps against the runs above, whose frequencies it repeated. The chain and restart benches pick their codes from
-these tables. To pick a setting::
+frequency bench of the clean-clone CI run of commit c999739, as their first lines say, with the ring, the divider and
+the output stage extracted. The chain and restart benches pick their codes from these tables. To pick a setting::
 
    $ python3 -m anaphix.model pick --corner tt --frequency 350e6
-   ring code 11, /2: 342.41 MHz (-2.17 %) at tt
+   ring code 13, /2: 349.06 MHz (-0.27 %) at tt
 
 A frequency outside the corner's range fails with the range in the message.
 
@@ -160,60 +165,12 @@ The sequencer refuses a word whose gap exceeds a quarter of the output period, t
 python3 -m anaphix.legality takes, for each divide ratio and gap code, the smallest ring code from which every
 slower code keeps the model's gap within that limit at all three corners, and 64 where no code does. Icarus takes
 no array parameters, so MIN_CODE is one 224-bit vector, and the function min_code(divide, gap) picks an entry.
-From the committed tables:
+The table that the committed tables give is in the sequencer's design document (Sequencer, section Legality).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Ratio
-     - Gap 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - /2
-     - 0
-     - 0
-     - 3
-     - 10
-     - 21
-     - 34
-     - never
-     - never
-   * - /4
-     - 0
-     - 0
-     - 0
-     - 0
-     - 4
-     - 11
-     - never
-     - never
-   * - /8
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - never
-   * - /16
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-
-Some entries are close to the limit, so a small shift of the gaps can move an entry by one code. The longer gaps
-of the direct coupling moved every /2 entry of gaps 2 to 5 up by one. The generator's own delay between the phases is longer
-than the gap at the loads by -E, 61 to 144 ps, and the other half of the half period covers it.
+Some entries are close to the limit, so a small shift of the gaps can move an entry by one code. For gap codes 6
+and 7 the model's gap is longer than the circuit's (Equations), so those entries err on the safe side. The
+generator's own delay between the phases is longer than the gap at the loads by -E, 61 to 144 ps, and the other
+half of the half period covers it.
 
 Trim steps
 ----------

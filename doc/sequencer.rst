@@ -84,7 +84,9 @@ The port list is the one that the chain will instantiate through d_cosim. The mo
      - 00 /2, 01 /4, 10 /8, 11 /16
    * - 2:0
      - gap
-     - 0 (shortest) to 5 select the inverter taps. 6 and 7 are the long taps of 2 and 4 ring periods.
+     - 0 (shortest) to 5 select the inverter taps. 6 and 7 are the long taps, which count q2 edges from the end
+       of the phase. They come out shorter than 2 and 4 ring periods by the divider's delay from q2 to clk, so
+       near the ring's top at /8 code 6 can be shorter than code 5.
 
 What a word does
 ----------------
@@ -368,8 +370,9 @@ Legality
 A setting is legal when its ring code is at or above the smallest legal code for its divide ratio and gap code.
 The table keeps each gap at or below half the half period at the corner with the largest ratio of gap to period.
 It lives in rtl/legality.svh, which ``make model`` writes from the model's tables of the three corners
-(python3 -m anaphix.legality), as the function min_code. The table it holds now, from the model's tables of the
-clean-clone CI run of commit 7dc89d7:
+(python3 -m anaphix.legality), as the function min_code. The table it holds now is the one that python3 -m
+anaphix.legality writes from the model's tables in doc/model, those of the frequency bench of the clean-clone CI run
+of commit c999739:
 
 .. list-table::
    :header-rows: 1
@@ -386,10 +389,10 @@ clean-clone CI run of commit 7dc89d7:
    * - /2
      - 0
      - 0
-     - 3
-     - 10
-     - 21
-     - 34
+     - 4
+     - 12
+     - 26
+     - 42
      - never
      - never
    * - /4
@@ -397,8 +400,8 @@ clean-clone CI run of commit 7dc89d7:
      - 0
      - 0
      - 0
-     - 4
-     - 11
+     - 6
+     - 14
      - never
      - never
    * - /8
@@ -420,7 +423,7 @@ clean-clone CI run of commit 7dc89d7:
      - 0
      - 0
 
-For example, /2 with gap code 3 needs code 10 or slower, so a word of code 9, /2 and gap 3 is refused, and /8 with
+For example, /2 with gap code 3 needs code 12 or slower, so a word of code 11, /2 and gap 3 is refused, and /8 with
 gap 7 is refused at every code. The port domain checks each word against the table at the load edge.
 
 Reset
@@ -473,15 +476,15 @@ q16, and passes them while run is low. Monitors check at every q16 rising edge a
        load edge with no q16 edge, and en rises at the next sclk edge. The takeover after en leaves the codes
        where they are.
    * - refused_running
-     - /8 with gap 7, /2 with gap 3 at codes 0 and 9, /2 with gap 5 at code 33 and /2 with gap 6: each is
+     - /8 with gap 7, /2 with gap 3 at codes 0 and 11, /2 with gap 5 at code 41 and /2 with gap 6: each is
        refused, and nothing moves over the next eight q16 cycles.
    * - acknowledged
      - A word taken while running from code 20, /4, gap 2 to code 40, /2, gap 4 takes 20 ring code steps and 22
-       steps in all. With a 250 ns sclk, busy stays high past the second sclk edge for a walk of 31 steps, and
+       steps in all. With a 250 ns sclk, busy stays high past the second sclk edge for a walk of 29 steps, and
        falls at the second sclk edge after the load edge for a word with nothing to walk and for one step.
    * - order
      - Ten walks, among them code 50 with /16 and gap 7 to /2 and gap 0 and back, code 0 with /16 and gap 7 to
-       code 34 with /2 and gap 5, and the shorter gap first ahead of a shrinking period.
+       code 42 with /2 and gap 5, and the shorter gap first ahead of a shrinking period.
    * - word_before_acknowledge
      - With a 1 ns sclk a second word is loaded 13 ns after the first. It is refused with busy high, and the
        first word is reached whole.

@@ -466,9 +466,9 @@ module sequencer_tb;
                                                          steps - start_steps));
         sclk_period = SLOW_HOST_SCLK;
 
-        // 31 steps, too many for two edges
+        // 29 steps, too many for two edges
         transfer(setting(int'(min_code(2'b00, 3'd3)), 0, 3), edges);
-        expect_true(edges > 2, $sformatf("busy fell %0d sclk edges after the load, before a walk of 31 steps ended",
+        expect_true(edges > 2, $sformatf("busy fell %0d sclk edges after the load, before a walk of 29 steps ended",
                                          edges));
 
         // nothing to walk, then one step
