@@ -91,9 +91,9 @@ Control word
    * - 2:0
      - gap
      - 0 (shortest) to 5 select inverter taps of the non-overlap generator. 6 and 7 are long taps for the low
-       range, which count q2 edges from the end of the phase. They come out shorter than two and four ring
-       periods by the divider's delay from q2 to clk, so near the ring's top at /8 code 6 can be shorter than
-       code 5.
+       range, which count q2 edges from the end of the phase. At /8 and /16, the ratios at which the sequencer
+       takes them, they come out shorter than two and four ring periods by the divider's delay from q2 to clk,
+       so near the ring's top at /8 code 6 can be shorter than code 5.
 
 Ports of the sequencer
 ~~~~~~~~~~~~~~~~~~~~~~

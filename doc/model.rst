@@ -26,11 +26,12 @@ periods::
    gap(6) = 2 T(code) + E
    gap(7) = 4 T(code) + E
 
-In the circuit the phase ends on a clk edge that the divider makes later than the q2 edge behind it, so gaps 6 and
-7 come out shorter than two and four ring periods by the divider's delay from q2 to clk. gap(6) and gap(7), and so
-the tables' gap6_ps and gap7_ps columns, leave that delay out and read long, and near the ring's top at /8 gap code
-6 can be shorter than code 5 in the circuit. The gap run (Where the parameters come from) drives q2 and clk from
-one source and measures codes 0 to 5 only, so it does not see the delay.
+In the circuit, at /8 and /16 (the ratios at which the legality table takes them), the phase ends on a clk edge that
+the divider makes later than the rising q2 edge behind it, so gaps 6 and 7 come out shorter than two and four ring
+periods by the divider's delay from q2 to clk. gap(6) and gap(7), and so the tables' gap6_ps and gap7_ps columns,
+leave that delay out and read long, and near the ring's top at /8 gap code 6 can be shorter than code 5 in the
+circuit. The gap run (Where the parameters come from) drives q2 and clk from one source and measures codes 0 to 5
+only, so it does not see the delay.
 
 Period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent
 in transient. We bias a ring stage at its switching threshold with its own load, integrate its output noise

@@ -85,8 +85,9 @@ The port list is the one that the chain will instantiate through d_cosim. The mo
    * - 2:0
      - gap
      - 0 (shortest) to 5 select the inverter taps. 6 and 7 are the long taps, which count q2 edges from the end
-       of the phase. They come out shorter than 2 and 4 ring periods by the divider's delay from q2 to clk, so
-       near the ring's top at /8 code 6 can be shorter than code 5.
+       of the phase. At /8 and /16, the ratios at which the table below takes them, they come out shorter than 2
+       and 4 ring periods by the divider's delay from q2 to clk, so near the ring's top at /8 code 6 can be
+       shorter than code 5.
 
 What a word does
 ----------------

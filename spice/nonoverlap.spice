@@ -80,9 +80,10 @@ xt3 c6 tap3 vdd vss inv wn=0.5u wp=1u
 xt4 c8 tap4 vdd vss inv wn=0.5u wp=1u
 xt5 c10 tap5 vdd vss inv wn=0.5u wp=1u
 
-* long taps, the first and second rising q2 edge after the phase ends: the
-* phase ends on a clk edge that comes the divider's delay after the q2 edge
-* behind it, so they fall short of one and two q2 periods by that delay
+* long taps, the first and second rising q2 edge after the phase ends: at /8
+* and /16 the phase ends on a clk edge that comes the divider's delay after
+* the rising q2 edge behind it, so they fall short of one and two q2 periods
+* by that delay
 xf1 fast q2 phase phaseb long1 vdd vss nonoverlap_flop
 xf1i long1 tap6 vdd vss inv wn=0.36u wp=0.5u
 xf2 tap6 q2 phase phaseb long2 vdd vss nonoverlap_flop
